@@ -25,7 +25,7 @@ $(VVP): rtl/dewrx_seq.sv
 decode: rtl
 	signoff sim signoff/dewrx.toml decode --corner tt --samples 0
 	$(PYTHON) benches/rxmeasure.py decode --pattern tests/cases/pattern12.spice --first 4 \
-	    --table build/signoff/dewrx.sim.decode/spec/decode/tt/decode.dat --power --show
+	    --table build/signoff/dewrx.sim.decode/spec/decode/tt/decode.dat --power --levels --show
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

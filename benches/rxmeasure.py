@@ -207,6 +207,18 @@ def supply_power(table, start, stop):
     return mean_over(time, power, start, stop)
 
 
+def held_outputs(table, indices):
+    """Integrator output (int_p - int_n) at the end of the hold of each symbol."""
+    time = column(table, "time")
+    plus = column(table, "xdut.int_p")
+    minus = column(table, "xdut.int_n")
+    held = {}
+    for index in indices:
+        instant = SYMBOL_T0 + index * SYMBOL_PERIOD + HOLD_READ
+        held[index] = value_at(time, plus, instant) - value_at(time, minus, instant)
+    return held
+
+
 def held_margins(table, sent, copy=0):
     """Worst integrator output at the end of the hold, for the 1s and the 0s.
 
@@ -214,16 +226,48 @@ def held_margins(table, sent, copy=0):
     distance below zero of the held output of a 0; both are positive when the
     decision is right. A pattern with no 1 (or no 0) gives None for it.
     """
-    time = column(table, "time")
-    plus = column(table, "xdut.int_p")
-    minus = column(table, "xdut.int_n")
-    held = {}
-    for index in sent.pattern_indices(copy):
-        instant = SYMBOL_T0 + index * SYMBOL_PERIOD + HOLD_READ
-        held[index] = value_at(time, plus, instant) - value_at(time, minus, instant)
+    held = held_outputs(table, sent.pattern_indices(copy))
     ones = [held[i] for i in held if sent.bit(i) == 1]
     zeros = [held[i] for i in held if sent.bit(i) == 0]
     return (min(ones) if ones else None), (-max(zeros) if zeros else None)
+
+
+def settled_levels(table, sent):
+    """S, V_TH and the first 1's share of the settled 1.
+
+    The settled levels are the means of the held 1s and 0s in the second half
+    of the last copy, where the DC restorer and the threshold have long
+    settled. V_TH is minus the settled 0, S the settled 1 plus V_TH.
+    """
+    last = sent.pattern_indices(sent.copies - 1)
+    later = list(last)[len(last) // 2:]
+    held = held_outputs(table, later)
+    ones = [held[i] for i in later if sent.bit(i) == 1]
+    zeros = [held[i] for i in later if sent.bit(i) == 0]
+    if not ones or not zeros:
+        raise MeasureError("the pattern's second half needs a 1 and a 0 for the settled levels")
+    one = sum(ones) / len(ones)
+    threshold = -sum(zeros) / len(zeros)
+    if one <= 0:
+        raise MeasureError("the settled 1 is not above zero, so no share can be given")
+    first = next(i for i in sent.pattern_indices(0) if sent.bit(i) == 1)
+    first_one = held_outputs(table, [first])[first]
+    return one + threshold, threshold, 100 * first_one / one
+
+
+def first_one_share(table, sent):
+    """The first 1 of a burst as a share of the burst's last 1.
+
+    A last 1 that holds at or below zero was lost, and the share is then
+    given as zero, the worst it can be.
+    """
+    ones = [i for i in sent.pattern_indices(0) if sent.bit(i) == 1]
+    if len(ones) < 2:
+        raise MeasureError("a burst needs two 1s to compare the first with")
+    held = held_outputs(table, [ones[0], ones[-1]])
+    if held[ones[-1]] <= 0:
+        return 0.0
+    return 100 * held[ones[0]] / held[ones[-1]]
 
 
 def wake_result(symbols, release, sent, burst=4):
@@ -274,6 +318,11 @@ def command_decode(args):
             print(f"one_margin{suffix}_mv = {one * 1e3:.2f}")
         if zero is not None:
             print(f"zero_margin{suffix}_mv = {zero * 1e3:.2f}")
+    if args.levels:
+        signal, threshold, share = settled_levels(table, sent)
+        print(f"s_mv = {signal * 1e3:.2f}")
+        print(f"vth_mv = {threshold * 1e3:.2f}")
+        print(f"first_one_pct = {share:.2f}")
     if args.power and seen == len(bits):
         start = SYMBOL_T0 + args.first * SYMBOL_PERIOD
         stop = start + len(bits) * SYMBOL_PERIOD
@@ -284,20 +333,26 @@ def command_wake(args):
     if len({len(args.table), len(args.pattern), len(args.release_ns), len(args.first)}) != 1:
         raise MeasureError("each wake case needs a table, a pattern, a release time and a first symbol")
     cases = zip(args.table, args.pattern, args.release_ns, args.first)
-    counts, delays = [], []
+    counts, delays, shares = [], [], []
     for table_name, pattern, release_ns, first in cases:
         bits, fill = read_pattern(pattern)
-        symbols = decoded_symbols(read_table(in_run_folder(table_name)), args.vdd)
-        count, first_ns = wake_result(symbols, release_ns * 1e-9, Sent(bits, fill, first))
+        table = read_table(in_run_folder(table_name))
+        symbols = decoded_symbols(table, args.vdd)
+        sent = Sent(bits, fill, first)
+        count, first_ns = wake_result(symbols, release_ns * 1e-9, sent)
+        share = first_one_share(table, sent)
         if first_ns is None:
             first_ns = args.stop_ns - release_ns
         name = Path(table_name).stem
         print(f"{name}_correct = {count}")
         print(f"{name}_first_ns = {first_ns:.2f}")
+        print(f"{name}_first_one_pct = {share:.2f}")
         counts.append(count)
         delays.append(first_ns)
+        shares.append(share)
     print(f"correct = {fewest(counts)}")
     print(f"first_ns = {longest(delays):.2f}")
+    print(f"first_one_pct = {fewest(shares):.2f}")
 
 
 def main(argv=None):
@@ -311,6 +366,7 @@ def main(argv=None):
     decode.add_argument("--copies", type=int, default=1, help="copies of the pattern sent back to back")
     decode.add_argument("--figure", default="correct")
     decode.add_argument("--power", action="store_true")
+    decode.add_argument("--levels", action="store_true", help="print S, V_TH and the first 1's share")
     decode.add_argument("--show", action="store_true", help="print the sent and decoded symbols")
     decode.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     decode.set_defaults(run=command_decode)

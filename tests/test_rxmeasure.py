@@ -280,3 +280,57 @@ def test_margins_pick_the_worst_either_order(tmp_path, capsys):
 def test_wrong_sign_margin_is_negative(tmp_path, capsys):
     code, figures = decode(tmp_path, capsys, perfect(), held={7: -0.030})
     assert float(figures["one_margin_mv"]) == pytest.approx(-30.0, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Settled levels and the first 1
+# ------------------------------------------------------------------------------
+def test_levels_known_answer(tmp_path, capsys):
+    # Pattern symbols 4..15; the second half is 10..15 with 1s at 10, 13, 14, 15
+    # and 0s at 11, 12. The first 1 (symbol 4) holds 0.16 against 0.2 settled.
+    held = {4: 0.160, 11: -0.030, 12: -0.050}
+    code, figures = decode(tmp_path, capsys, perfect(), "--levels", held=held)
+    assert code == 0
+    assert float(figures["vth_mv"]) == pytest.approx(40.0, abs=0.05)
+    assert float(figures["s_mv"]) == pytest.approx(240.0, abs=0.05)
+    assert float(figures["first_one_pct"]) == pytest.approx(80.0, abs=0.05)
+
+
+def test_levels_ignore_the_first_half(tmp_path, capsys):
+    # A weak 0 and a strong 1 early in the pattern must not move the settled levels.
+    held = {5: -0.001, 6: 0.400}
+    code, figures = decode(tmp_path, capsys, perfect(), "--levels", held=held)
+    assert float(figures["vth_mv"]) == pytest.approx(40.0, abs=0.05)
+    assert float(figures["s_mv"]) == pytest.approx(240.0, abs=0.05)
+    assert float(figures["first_one_pct"]) == pytest.approx(100.0, abs=0.05)
+
+
+def test_levels_fail_without_a_settled_one(tmp_path, capsys):
+    held = {10: -0.02, 13: -0.02, 14: -0.02, 15: -0.02}
+    code, figures = decode(tmp_path, capsys, perfect(), "--levels", held=held)
+    assert code == 1 and "s_mv" not in figures
+
+
+def test_wake_first_one_share_worst_either_order(tmp_path, capsys):
+    burst = {3: 1, 4: 0, 5: 1, 6: 1}
+
+    def case(name, first_held):
+        rows = waveform(burst, stop=320e-9, held={3: first_held, 6: 0.2})
+        write_table(tmp_path / f"{name}.dat", rows)
+        return ["--table", str(tmp_path / f"{name}.dat"), "--pattern", str(CASES / "burst_one.spice"),
+                "--release-ns", "6.25", "--first", "3"]
+
+    for order in (("weak", "strong"), ("strong", "weak")):
+        args = ["wake", "--stop-ns", "315"]
+        for name in order:
+            args += case(name, 0.15 if name == "weak" else 0.19)
+        assert rxmeasure.main(args) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(figures["first_one_pct"]) == pytest.approx(75.0, abs=0.05)
+        assert float(figures["weak_first_one_pct"]) == pytest.approx(75.0, abs=0.05)
+
+
+def test_wake_lost_last_one_gives_zero_share(tmp_path, capsys):
+    burst = {3: 1, 4: 0, 5: 1, 6: 0}
+    code, figures = wake(tmp_path, capsys, [("a", burst, 6.25, 3, "burst_one.spice")])
+    assert float(figures["first_one_pct"]) == 0.0
