@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/rtl/dewrx_seq.vvp
 
-.PHONY: all rtl decode test unit signoff blocks clean
+.PHONY: all rtl decode mismatch crossings test unit signoff blocks clean
 
 all: rtl
 
@@ -26,6 +26,39 @@ decode: rtl
 	signoff sim signoff/dewrx.toml decode --corner tt --samples 0
 	$(PYTHON) benches/rxmeasure.py decode --pattern tests/cases/pattern12.spice --first 4 \
 	    --table build/signoff/dewrx.sim.decode/spec/decode/tt/decode.dat --power --levels --show
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+# Mismatch at the extreme corners; the locked mismatch rows run at tt in CI.
+mismatch: rtl
+	@mkdir -p build/mismatch
+	signoff sim signoff/dewrx.toml decode --corner slow,fast --samples 10 \
+	    --out build/mismatch/decode | tee build/mismatch/decode.log
+	signoff sim signoff/dewrx.toml noinput --corner slow,fast --samples 20 \
+	    --out build/mismatch/noinput | tee build/mismatch/noinput.log
+
+# Crossings of process, supply and temperature that the corners leave out, and
+# the passives taken to the opposite extreme of the transistors through a copy
+# of the configuration whose res and cap settings are exchanged.
+CROSSINGS     := slow:vdd=1.32 slow:temp=70 fast:vdd=1.08 fast:temp=0
+CROSS_BENCHES := lna kick sq_gain int_charge pre_gain cmp_delay loops decode
+
+build/crossings/dewrx.toml: signoff/dewrx.toml signoff/dewrx.limits.toml
+	@mkdir -p $(dir $@)
+	sed -E '/^(res|cap) /{s/wcs/swap/;s/bcs/wcs/;s/swap/bcs/}' signoff/dewrx.limits.toml \
+	    > build/crossings/dewrx.limits.toml
+	sed 's|signoff/dewrx.limits.toml|build/crossings/dewrx.limits.toml|' signoff/dewrx.toml > $@
+
+crossings: rtl build/crossings/dewrx.toml
+	@for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	    folder=build/crossings/$$corner-$$(echo $$at | tr = -); \
+	    signoff sim signoff/dewrx.toml $(CROSS_BENCHES) --corner $$corner --samples 0 \
+	        --at $$at --out $$folder | tee $$folder.log; \
+	done
+	signoff sim build/crossings/dewrx.toml $(CROSS_BENCHES) --corner slow,fast --samples 0 \
+	    --out build/crossings/passives | tee build/crossings/passives.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

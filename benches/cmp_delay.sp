@@ -8,11 +8,13 @@ cmp_delay -- preamplifier and comparator delay and hysteresis
 Vdd    vdd    0 {vdd}
 Vbench vbench 0 {vdd}
 
-* bias stand-in: 20 uA sinks from a simple NMOS mirror
-Iref   vbench nref 20u
-XMref  nref   nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-XMpre  bp_pre nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-XMcmp  bp_cmp nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* reference, with diode stand-ins for the blocks not on this bench
+Xbias  vdd 0 0 vdd ib_lna bp_sq bn_sq bp_int bn_int bp_pre bp_cmp dewrx_bias
+XDlna  ib_lna ib_lna 0   0   sg13_lv_nmos w=4u l=0.5u ng=1
+XDsq   bn_sq  bn_sq  0   0   sg13_lv_nmos w=4u l=0.5u ng=1
+XDint  bn_int bn_int 0   0   sg13_lv_nmos w=4u l=0.5u ng=1
+XDpsq  bp_sq  bp_sq  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XDpint bp_int bp_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * held integrator output
 * The integrator holds its result on its capacitors with no resistance in
