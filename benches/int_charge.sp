@@ -1,10 +1,10 @@
-int_charge -- integrator signal and threshold charge
+int_charge -- integrator signal, threshold charge and leak
 * ==============================================================================
-* int_charge.sp -- S, V_TH and the isolated 1 against the last of a run
+* int_charge.sp -- S, V_TH, the isolated 1 against a run, and the leak
 * ==============================================================================
 * The squarer is driven at the LNA's output level for a 20 mV pulse (100 mV
 * differential peak) and loads the integrator as in the receiver, and the
-* preamp and comparator load its outputs. Bits: 0 1 0 1 1 1 0 0.
+* preamp and comparator load its outputs. Bits: 0 1 0 1 1 1 0 0 1 0 0.
 
 .param rf_peak  = 100m
 .param t0       = 10n
@@ -13,18 +13,24 @@ int_charge -- integrator signal and threshold charge
 Vdd    vdd    0 {vdd}
 Vbench vbench 0 {vdd}
 
-* bias stand-in, 20 uA a port
-Iref   vbench nref 20u
-XMref  nref   nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-XMsq   bp_sq  nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-XMint  bp_int nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-XMpre  bp_pre nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-XMcmp  bp_cmp nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-Ibnsq  vbench bn_sq  20u
-Ibnint vbench bn_int 20u
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* Two NMOS in series stand in for the LNA's bias replica.
+Xbias  vdd 0 0 vdd ib_lna bp_sq bn_sq bp_int bn_int bp_pre bp_cmp dewrx_bias
+XMlna1 ib_lna ib_lna lna_s 0 sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMlna2 lna_s  ib_lna 0     0 sg13_lv_nmos w=0.75u l=0.13u ng=1
+Cwbsq  bp_sq  0 20f
+Cwnsq  bn_sq  0 20f
+Cwbint bp_int 0 20f
+Cwnint bn_int 0 20f
+Cwbpre bp_pre 0 20f
+Cwbcmp bp_cmp 0 20f
 
-* squarer drive at the LNA output
-.func bit(k) { (k == 1) + (k == 3) + (k == 4) + (k == 5) }
+* ------------------------------------------------------------------------------
+* Squarer drive at the LNA output
+* ------------------------------------------------------------------------------
+.func bit(k) { (k == 1) + (k == 3) + (k == 4) + (k == 5) + (k == 8) }
 .func sym(t) { floor((t - t0) / period) }
 .func bell(x) { exp(-2.7726 * x * x) }
 .func env(t) { bit(sym(t)) * bell((t - t0 - sym(t) * period - 16.5n) / 1n) }
@@ -35,12 +41,28 @@ Rln    src_n lna_n 100
 Cwlp   lna_p 0 15f
 Cwln   lna_n 0 15f
 
-* window and dump, cycle by cycle from t0
-Vwin_s  win_s  0 pulse(0 {vdd} {t0 + 15n} 80p 80p {5n - 80p} {period})
-Vdump_s dump_s 0 pulse({vdd} 0 {t0 + 10n} 80p 80p {15n - 80p} {period})
-Xwbuf   win   win_s  vdd 0 sg13g2_buf_2
-Xdbuf   dump  dump_s vdd 0 sg13g2_buf_2
+* ------------------------------------------------------------------------------
+* Window and dump
+* ------------------------------------------------------------------------------
+* Symbols 0 to 7 follow the sequencer. Symbols 8 (a 1) and 10 (a 0) keep
+* their windows open for 30 ns. Their difference removes the threshold ramp,
+* and its decay after the pulse gives the leak.
+.func ramp(x) { min(max(x / 80p, 0), 1) }
+.func box(t, a, b) { ramp(t - a) - ramp(t - b) }
+.func window(t) { box(t, 25n, 30n) + box(t, 65n, 70n) + box(t, 105n, 110n) + box(t, 145n, 150n)
++ + box(t, 185n, 190n) + box(t, 225n, 230n) + box(t, 265n, 270n) + box(t, 305n, 310n) + box(t, 345n, 375n)
++ + box(t, 425n, 455n) }
+.func release(t) { box(t, 20n, 35n) + box(t, 60n, 75n) + box(t, 100n, 115n) + box(t, 140n, 155n)
++ + box(t, 180n, 195n) + box(t, 220n, 235n) + box(t, 260n, 275n) + box(t, 300n, 315n) + box(t, 340n, 380n)
++ + box(t, 420n, 460n) }
+Bwin_s  win_s  0 V = {vdd} * window(time)
+Bdump_s dump_s 0 V = {vdd} * (1 - release(time))
+Xwbuf   win   win_s  vbench 0 sg13g2_buf_2
+Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
 
+* ------------------------------------------------------------------------------
+* Chain
+* ------------------------------------------------------------------------------
 Xsq    vdd 0 lna_p lna_n sq_p sq_n bp_sq bn_sq dewrx_squarer
 Cwsp   sq_p 0 10f
 Cwsn   sq_n 0 10f
@@ -51,10 +73,12 @@ Xpre   vdd 0 int_p int_n pre_p pre_n bp_pre dewrx_preamp
 Xcmp   vdd 0 pre_p pre_n cmp bp_cmp dewrx_comparator
 
 .control
-save v(int_p) v(int_n) v(xint.park)
-tran 5p 330n 0 10p
+save v(int_p) v(int_n) v(xint.park) v(xint.vcl)
+tran 5p 465n 0 10p
 let vout = v(int_p) - v(int_n)
 let vcm = (v(int_p) + v(int_n)) / 2
+
+* held outputs of symbols 0 to 7
 let k = 0
 let ok = 1
 let outs = vector(8)
@@ -69,8 +93,36 @@ while k < 8
   end
   let k = k + 1
 end
+
+* leak
+* Three points 6.5, 9.5 and 12.5 ns after the pulse peak of symbol 8, once
+* the squarer's tail has gone, less the same points of symbol 10: the
+* pulse's share decays exponentially, and the ratio of the two steps gives
+* the time constant.
+let leak = vector(3)
+let k = 0
+while k < 3
+  let ts = 353n + k * 3n
+  let tz = 433n + k * 3n
+  let leak[k] = -999
+  meas tran vk find vout at=$&ts
+  meas tran vz find vout at=$&tz
+  if vk > -990
+    let leak[k] = vk - vz
+  else
+    let ok = 0
+  end
+  let k = k + 1
+end
+
 meas tran cm_end find vcm at=294.5n
 meas tran park_v avg v(xint.park) from=280n to=290n
+meas tran vcl_v avg v(xint.vcl) from=280n to=290n
+if ok = 0
+  echo "int_charge: a sample is missing"
+  quit 1
+end
+
 let zero_mv = 1000 * (outs[0] + outs[2] + outs[6] + outs[7]) / 4
 let vth_mv = -zero_mv
 let iso_mv = 1000 * outs[1]
@@ -79,10 +131,13 @@ let s_mv = iso_mv - zero_mv
 let run_diff_pct = 100 * (run_mv - iso_mv) / s_mv
 let cm_mv = 1000 * cm_end
 let park_mv = 1000 * park_v
-if ok = 0
-  echo "int_charge: a sample is missing"
+let clamp_mv = 1000 * vcl_v
+let step_ratio = (leak[0] - leak[1]) / (leak[1] - leak[2])
+if step_ratio <= 1
+  echo "int_charge: the held 1 does not decay, so no leak time constant can be given"
   quit 1
 end
+let leak_tau_ns = 3 / ln(step_ratio)
 echo "s_mv = $&s_mv"
 echo "vth_mv = $&vth_mv"
 echo "iso_mv = $&iso_mv"
@@ -90,6 +145,8 @@ echo "run_mv = $&run_mv"
 echo "run_diff_pct = $&run_diff_pct"
 echo "cm_mv = $&cm_mv"
 echo "park_mv = $&park_mv"
+echo "clamp_mv = $&clamp_mv"
+echo "leak_tau_ns = $&leak_tau_ns"
 print outs
 .endc
 

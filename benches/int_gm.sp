@@ -11,21 +11,31 @@ int_gm -- integrator transconductance against input level
 Vdd    vdd    0 {vdd}
 Vbench vbench 0 {vdd}
 
-* bias stand-in, 20 uA a port
-Iref   vbench nref 20u
-XMref  nref   nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-XMint  bp_int nref 0 0 sg13_lv_nmos w=4u l=1u ng=2
-Ibnint vbench bn_int 20u
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* The other blocks' bias ports end in diodes of their own sizes.
+Xbias  vdd 0 0 vdd ib_lna bp_sq bn_sq bp_int bn_int bp_pre bp_cmp dewrx_bias
+XMlna1 ib_lna ib_lna lna_s 0   sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMlna2 lna_s  ib_lna 0     0   sg13_lv_nmos w=0.75u l=0.13u ng=1
+XMsq   bp_sq  bp_sq  vdd   vdd sg13_lv_pmos w=2u    l=0.5u  ng=1
+XMsqn  bn_sq  bn_sq  0     0   sg13_lv_nmos w=2.4u  l=0.2u  ng=1
+XMpre  bp_pre bp_pre vdd   vdd sg13_lv_pmos w=8u    l=0.4u  ng=2
+XMcmp  bp_cmp bp_cmp vdd   vdd sg13_lv_pmos w=8u    l=0.4u  ng=2
+Cwbint bp_int 0 20f
+Cwnint bn_int 0 20f
 
-* input ramp from the squarer's output level
+* ------------------------------------------------------------------------------
+* Input ramp from the squarer's output level
+* ------------------------------------------------------------------------------
 Vdif   dif 0 pwl(0 0 12n 0 14n -300m 54n 300m)
 Bip    in_p 0 V = 0.9 + v(dif) / 2
 Bin    in_n 0 V = 0.9 - v(dif) / 2
 
 Vwin_s  win_s  0 pwl(0 0 11n 0 11.08n {vdd})
 Vdump_s dump_s 0 pwl(0 {vdd} 10n {vdd} 10.08n 0)
-Xwbuf   win   win_s  vdd 0 sg13g2_buf_2
-Xdbuf   dump  dump_s vdd 0 sg13g2_buf_2
+Xwbuf   win   win_s  vbench 0 sg13g2_buf_2
+Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
 
 Xint   vdd 0 in_p in_n out_p out_n win dump bp_int bn_int dewrx_integrator
 Eop    out_p 0 xint.park 0 1

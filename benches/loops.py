@@ -30,6 +30,7 @@ LOOPS = [
     ("squarer_cm",  "dewrx_squarer",    "cm"),
     ("preamp_cm",   "dewrx_preamp",     "cm"),
     ("autozero",    "dewrx_integrator", "sg1"),
+    ("threshold",   "dewrx_integrator", "tx"),
     ("lna_replica", "dewrx_lna",        "ib"),
 ]
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}

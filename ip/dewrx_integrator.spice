@@ -4,48 +4,62 @@
 * The pair's drain currents reach the outputs only while win is high and go to
 * the park node otherwise, so the outputs hold after the window. The park node
 * is also the reset level, and it must sit inside both the preamp's input range
-* and the narrow band that the cascodes leave (about 0.3 to 0.45 V).
+* and the band that the cascodes leave.
 
 .subckt dewrx_integrator vdd vss in_p in_n out_p out_n win dump bp bn
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u ng=2   ; 20 uA unit
-XMB2  bn     bn     vcl   vss  sg13_lv_nmos w=3u   l=2u   ng=2   ; cascode gate, sink drains near 0.2 V
-XRCL  vcl    vss    vss        rppd         w=1u   l=38u  b=0    ; 10 kohm, clamp level near 0.2 V
-XMB6  park   bp     vdd   vdd  sg13_lv_pmos w=8u   l=0.5u ng=4   ; 40 uA keeps the park diode on
-XMB7  park   park   pk    vss  sg13_lv_nmos w=20u  l=0.5u ng=4   ; reset level near 0.41 V
-XRPK  pk     vss    vss        rppd         w=1u   l=5.7u b=0    ; 1.5 kohm lifts the fast corner clear of the sink cascodes
+XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2   ; 20 uA unit
+XMB2  bn     bn     vss   vss  sg13_lv_nmos w=2u   l=2u    ng=1   ; sink drains near 0.12 (ss) to 0.22 V (ff)
+XMB6  park   bp     vdd   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 40 uA keeps the park diode on
+XMB7  park   park   pk    vss  sg13_lv_nmos w=20u  l=0.5u  ng=4   ; reset level 0.41 to 0.44 V
+XRPK  pk     vss    vss        rppd         w=1u   l=5.7u  b=0    ; 1.5 kohm lifts the fast corner clear of the sink cascodes
+
+* clamp level
+* A scaled pair half with rppd for its tail: the clamp level sits one pair
+* Vsg below a node that tracks vdd, so the tails keep their room at ss and the
+* pair its drain room at ff. XRL takes the couplings' charge after release
+* with about 3 kohm instead of the 10 kohm that took 65 to 85 ns to settle.
+XMLP  rtop   bp     vdd   vdd  sg13_lv_pmos w=60u  l=0.13u ng=12  ; off in power-down, in triode when on
+XRT   rtop   rt     vss        rppd         w=1u   l=5u    b=0    ; tail stand-in, about 1.4 kohm
+XMV   vcl    vcl    rt    rt   sg13_lv_pmos w=20u  l=0.3u  ng=5   ; pair half at half its current density
+XRL   vcl    vss    vss        rppd         w=1u   l=11u   b=0    ; 2.9 kohm, 0.3 (ss) to 0.49 V (ff)
+
+* cascode gate
+* Two PMOS diodes below vdd: the gate stays near vss at ss, where the pair
+* needs its drain room, and rises to 0.2 V at ff, where the outputs need it.
+XMV2  n1     n1     rtop  rtop sg13_lv_pmos w=4u   l=0.5u  ng=2
+XMV3  vcas   vcas   n1    n1   sg13_lv_pmos w=4u   l=0.5u  ng=2
+XRV   vcas   vss    vss        rppd         w=1u   l=42u   b=0    ; 11 kohm
 
 * ------------------------------------------------------------------------------
 * DC restorer
 * ------------------------------------------------------------------------------
 * The couplings store the squarer's output level while dump is high and float
 * from dump release to the sample.
-XCC1  in_p   g_p                cap_cmim     w=35u  l=35u        ; 1.8 pF, 20 times the pair gate at the fast corner
+XCC1  in_p   g_p                cap_cmim     w=35u  l=35u         ; 1.8 pF, 20 times the pair gate at the fast corner
 XCC2  in_n   g_n                cap_cmim     w=35u  l=35u
-XMC1  g_p    dump   vcl   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMC2  g_n    dump   vcl   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMC1  g_p    dump   vcl   vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; 2 um, clamp settles in a few ns
+XMC2  g_n    dump   vcl   vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Gm pair
 * ------------------------------------------------------------------------------
 * A rising in_p cuts the current of XM1, whose drain feeds out_n, so a pulse
 * drives out_p - out_n positive. The tail is split and the degeneration
-* carries no DC, so the pair keeps 0.25 V across it when ripple on vdd pulls
-* the floating gates down.
-XMT1  s1     bp     vdd   vdd  sg13_lv_pmos w=40u  l=0.5u ng=20  ; 10 units, 200 uA
-XMT2  s2     bp     vdd   vdd  sg13_lv_pmos w=40u  l=0.5u ng=20
-XRS   s1     s2     vss        rppd         w=2u   l=24u  b=0    ; 3.2 kohm, Gm near 440 uS, compression 5 to 13% at 250 mV
-XM1   c1     g_p    s1    s1   sg13_lv_pmos w=40u  l=0.3u ng=10  ; moderate inversion at 200 uA
-XM2   c2     g_n    s2    s2   sg13_lv_pmos w=40u  l=0.3u ng=10
+* carries no DC, so the pair keeps its room when ripple on vdd pulls the
+* floating gates down.
+XMT1  s1     bp     vdd   vdd  sg13_lv_pmos w=40u  l=0.5u  ng=20  ; 10 units, 200 uA
+XMT2  s2     bp     vdd   vdd  sg13_lv_pmos w=40u  l=0.5u  ng=20
+XRS   s1     s2     vss        rppd         w=2u   l=24u   b=0    ; 3.2 kohm, Gm near 520 uS
+XM1   c1     g_p    s1    s1   sg13_lv_pmos w=40u  l=0.3u  ng=10  ; moderate inversion at 200 uA
+XM2   c2     g_n    s2    s2   sg13_lv_pmos w=40u  l=0.3u  ng=10
 
 * cascodes
-* Without them the outputs leak back with a time constant near the window
-* length. Even cascoded they leak with about 9 ns at typical.
-XMC3  d1     vss    c1    c1   sg13_lv_pmos w=40u  l=0.13u ng=10  ; gate at vss, XM1 drain near 0.54 V
-XMC4  d2     vss    c2    c2   sg13_lv_pmos w=40u  l=0.13u ng=10
+XMC3  d1     vcas   c1    c1   sg13_lv_pmos w=40u  l=0.13u ng=10  ; short for low output capacitance
+XMC4  d2     vcas   c2    c2   sg13_lv_pmos w=40u  l=0.13u ng=10
 
 * ------------------------------------------------------------------------------
 * Auto-zeroed sinks
@@ -55,17 +69,26 @@ XMC4  d2     vss    c2    c2   sg13_lv_pmos w=40u  l=0.13u ng=10
 * current, tail and pair mismatch included. Its gate holds that level from
 * dump release to the sample. Matching two 200 uA mirrors to the 0.1% that
 * the threshold needs would take more area than the core has.
-XMS1  e1     sg1    vss   vss  sg13_lv_nmos w=80u  l=1u   ng=20  ; 200 uA, 0.49 pF of gate
-XMS2  e2     sg2    vss   vss  sg13_lv_nmos w=80u  l=1u   ng=20
-XMK1  d1     bn     e1    vss  sg13_lv_nmos w=40u  l=0.13u ng=10  ; cascode, short for low output capacitance
-XMK2  d2     bn     e2    vss  sg13_lv_nmos w=40u  l=0.13u ng=10
+XMS1  e1     sg1    vss   vss  sg13_lv_nmos w=80u  l=1u    ng=20  ; 200 uA, 0.49 pF of gate
+XMS2  e2     sg2    vss   vss  sg13_lv_nmos w=80u  l=1u    ng=20
+XMK1  d1     bn     e1    vss  sg13_lv_nmos w=40u  l=0.5u  ng=10  ; the sinks' output resistance sets the leak
+XMK2  d2     bn     e2    vss  sg13_lv_nmos w=40u  l=0.5u  ng=10
 XMA1  d1     dump   sg1   vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; small, for little charge injection
 XMA2  d2     dump   sg2   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-XCS1  sg1    vss                cap_cmim     w=37u  l=37u        ; 2 pF dilutes the switch's charge injection
+XCS1  sg1    vss                cap_cmim     w=37u  l=37u         ; 2 pF dilutes the switch's charge injection
 XCS2  sg2    vss                cap_cmim     w=37u  l=37u
 
 * threshold current
-XMTH  th     bp     vdd   vdd  sg13_lv_pmos w=0.7u l=0.5u ng=1   ; 3.5 uA, V_TH near 40 mV
+* I_TH is one NMOS Vgs over rppd, not a copy of the reference. The reference
+* moves by 0.67 to 1.5 times over the corners, and V_TH with it; a Vgs falls
+* where the rppd falls, so their ratio holds V_TH near 44 mV at every corner.
+XMGI  tx     bp     vdd   vdd  sg13_lv_pmos w=1u   l=0.5u  ng=1   ; 5 uA sets XMG1's Vgs
+XMG1  tx     ty     vss   vss  sg13_lv_nmos w=2u   l=2u    ng=1   ; its Vgs lies across XRG
+XMG2  tp     tx     ty    vss  sg13_lv_nmos w=2u   l=0.5u  ng=1   ; follower, closes the loop
+XRG   ty     vss    vss        rppd         w=0.5u l=56u   b=0    ; 29 kohm
+XCG   tx     vss                cap_cmim     w=9u   l=9u          ; dominant pole of the Vgs loop
+XMGD  tp     tp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=4   ; mirror diode, four units
+XMTH  th     tp     vdd   vdd  sg13_lv_pmos w=1u   l=0.5u  ng=1   ; a quarter of the Vgs current
 
 * ------------------------------------------------------------------------------
 * Window steering and reset
@@ -88,7 +111,7 @@ XMR1  out_p  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMR2  out_n  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * integrating capacitors
-XCI1  out_p  vss                cap_cmim     w=8u   l=8u         ; 100 fF beside the preamp gate
+XCI1  out_p  vss                cap_cmim     w=8u   l=8u          ; 100 fF beside the preamp gate
 XCI2  out_n  vss                cap_cmim     w=8u   l=8u
 
 .ends dewrx_integrator
