@@ -3,7 +3,7 @@ cmp_delay -- preamplifier and comparator delay and hysteresis
 * cmp_delay.sp -- decision delay at 10 mV held overdrive, and hysteresis
 * ==============================================================================
 
-.param vcm=0.28
+.param vcm=0.42
 
 Vdd    vdd    0 {vdd}
 Vbench vbench 0 {vdd}

@@ -3,7 +3,7 @@ pre_gain -- preamplifier gain, loaded by the comparator
 * pre_gain.sp -- preamplifier gain, output common mode and supply current
 * ==============================================================================
 
-.param vcm=0.28 vdif=0
+.param vcm=0.42 vdif=0
 
 Vdd    vdd    0 {vdd}
 Vbench vbench 0 {vdd}
@@ -41,19 +41,19 @@ let cin_ff = 1e15*abs(imag(i(vinp)))/(2*pi*10e6*0.5)
 echo "cin_ff = $&cin_ff"
 
 * gain at the ends of the integrator's reset range
-alterparam vcm=0.2
+alterparam vcm=0.36
 reset
 ac lin 1 1k 1k
 let gain_lo_cm = mag(v(out_p)-v(out_n))
 echo "gain_lo_cm = $&gain_lo_cm"
-alterparam vcm=0.35
+alterparam vcm=0.48
 reset
 ac lin 1 1k 1k
 let gain_hi_cm = mag(v(out_p)-v(out_n))
 echo "gain_hi_cm = $&gain_hi_cm"
 
 * supply current with the comparator decided either way; the larger is printed
-alterparam vcm=0.28
+alterparam vcm=0.42
 alterparam vdif=20m
 reset
 op
