@@ -12,6 +12,7 @@
 * Bias
 * ------------------------------------------------------------------------------
 XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2   ; 20 uA unit
+XCBP  bp     vdd                cap_cmim     w=26u  l=26u         ; 1 pF holds every PMOS source's Vsg through supply ripple
 XMB2  bn     bn     vss   vss  sg13_lv_nmos w=2u   l=2u    ng=1   ; sink drains near 0.12 (ss) to 0.22 V (ff)
 XMB6  park   bp     vdd   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 40 uA keeps the park diode on
 XMB7  park   park   pk    vss  sg13_lv_nmos w=20u  l=0.5u  ng=4   ; reset level 0.41 to 0.44 V

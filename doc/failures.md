@@ -73,3 +73,31 @@ The 1.6 pF couplings were 20.5 times the pair's gate capacitance (80 fF) at tt, 
 ## 18 Gm bench holding the outputs at the wrong level
 
 The int_gm bench held both outputs with fixed sources at a level read from the park node while dump was high. Through the reset switches the sources dragged the park node to their own starting level, so the outputs were held 57 mV (tt) and 91 mV (slow) below the true reset level, where the pair and its cascodes have more room. The compression figures of failure 15 came from that bench. The outputs now follow the park node through unity-gain sources, and at the true reset level the compression is 5.1% at tt, 12.9% at slow and 5.0% at fast.
+
+## 19 Squarer gain following the reference's spread
+
+With the block bench biased from the reference instead of ideal 20 uA sources, the squarer's equivalent peak was 267 mV at tt, 185 mV at slow and 224 mV at fast, and only 52 mV of peak reached the integrator at slow in the receiver. The quad carried the sink current less the pair half, about 12% of the sink, from two mirrors of different type, so its current spread 9 to 59 uA for a 2.2 to 1 spread of the reference, and the folding-node pole followed it. Every current in the squarer is now a ratio of the 20 uA on bp: the loads are fixed PMOS sources that set the quad current, NMOS cascodes keep the quad's output resistance off the load, the sinks mirror a diode whose drain is cascoded to the folding level, and a small PMOS tail slice gated from the load midpoint closes the common-mode loop. The equivalent peak is now 285, 241 and 280 mV.
+
+## 20 Squarer common-mode loop through the sinks
+
+The first ratioed squarer closed its common-mode loop through the folding sinks. The loops bench gave 14, 34 and 4 degrees of phase margin (tt, slow, fast), with the folding and cascode nodes near the 2 GHz crossover, and a feed-forward capacitor across the load resistors raised it only to 40 to 60 degrees. The loop now acts on a small slice of the PMOS tail, whose gate is the only load on the resistor midpoint, and its margin is 78 to 98 degrees.
+
+## 21 DC restorer settling after wake-up
+
+After pd release the Gm pair's gates started near 0.56 V and fell to the clamp level with a time constant of 65 to 85 ns, because the clamp level came from 10 kohm of rppd, which absorbed the charge of both 1.8 pF couplings only while dump was high. The first 1 after release held 91% of the settled 1 at tt and 58% at slow. The clamp level now comes from a scaled pair half with rppd in place of its tail and 2.9 kohm to vss, and the clamp switches are 2 um wide. The first 1 holds 100% of the settled one at every corner in the decode and wake benches.
+
+## 22 Integrator output at the bottom of the cascodes at the fast corner
+
+With the PMOS cascode gates at vss and the clamp level fixed near 0.2 V, the integrator's outputs sat at 332 mV at the fast corner, where the cascodes left no room, and the 159 mV squarer peak gave only 94 mV of held 1. The clamp level now sits one pair Vsg below a node that tracks vdd (0.30 V at slow, 0.49 V at fast), the cascode gates come from two PMOS diodes below that node (0.04 to 0.21 V), and the sink cascodes are 0.5 um long. The held 1 at fast is now 336 mV.
+
+## 23 Threshold at the edges of its range
+
+I_TH was a copy of the reference, which moves by 0.67 to 1.5 times over the corners, so once the chain held its gain V_TH in the receiver was 27.0 mV at slow and 64.2 mV at fast, inside 27 to 65 mV by 0.03 and 0.8 mV. I_TH is now one NMOS Vgs over rppd, mirrored into the threshold switch. The Vgs falls where the rppd falls, and V_TH in the receiver is 44, 38 and 42 mV (tt, slow, fast).
+
+## 24 Threshold loop ringing
+
+The Vgs-over-rppd loop of failure 23 closed at 740 to 800 MHz with 12 degrees of phase margin at tt and 8 at fast, found by the loops bench. A 120 fF cap_cmim on the high-impedance node makes it dominant, and the margin is now 86 to 123 degrees.
+
+## 25 Leak measured through the threshold ramp
+
+The int_charge bench measured the output leak on a 1 whose window stayed open for 30 ns. I_TH flows into one output during the whole window, and once the threshold became larger at slow its ramp took that output out of the cascodes' range, so the figure at slow fell from 23 to 13 ns when the threshold grew, with no change in the output resistance. The bench now opens a second long window on a 0 and takes the difference of the two, which removes the ramp, and it fails when the difference does not decay.
