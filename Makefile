@@ -5,8 +5,11 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP     := build/rtl/dewrx_seq.vvp
+PYTHON_EXE   ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all rtl decode mismatch crossings test unit signoff blocks clean
+.PHONY: all rtl layout extract layout-png decode mismatch crossings test unit signoff blocks clean
 
 all: rtl
 
@@ -20,9 +23,30 @@ $(VVP): rtl/dewrx_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
+
+# Magic's extraction comes from signoff on a copy of each configuration without
+# the extracted key; reduce.py merges its fingers into the schematic's devices.
+CORE := dewrx_squarer dewrx_integrator
+
+extract: layout
+	@mkdir -p build/magic
+	@for cell in $(CORE); do \
+	    grep -v '^extracted' signoff/$$cell.toml > build/magic/$$cell.toml && \
+	    signoff extract build/magic/$$cell.toml $$cell && \
+	    $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout doc
+
+# ------------------------------------------------------------------------------
 # Receiver runs
 # ------------------------------------------------------------------------------
-decode: rtl
+decode: rtl extract
 	signoff sim signoff/dewrx.toml decode --corner tt --samples 0
 	$(PYTHON) benches/rxmeasure.py decode --pattern tests/cases/pattern12.spice --first 4 \
 	    --table build/signoff/dewrx.sim.decode/spec/decode/tt/decode.dat --power --levels --show
@@ -31,7 +55,7 @@ decode: rtl
 # Records outside CI
 # ------------------------------------------------------------------------------
 # Mismatch at the extreme corners; the locked mismatch rows run at tt in CI.
-mismatch: rtl
+mismatch: rtl extract
 	@mkdir -p build/mismatch
 	signoff sim signoff/dewrx.toml decode --corner slow,fast --samples 10 \
 	    --out build/mismatch/decode | tee build/mismatch/decode.log
@@ -50,7 +74,7 @@ build/crossings/dewrx.toml: signoff/dewrx.toml signoff/dewrx.limits.toml
 	    > build/crossings/dewrx.limits.toml
 	sed 's|signoff/dewrx.limits.toml|build/crossings/dewrx.limits.toml|' signoff/dewrx.toml > $@
 
-crossings: rtl build/crossings/dewrx.toml
+crossings: rtl extract build/crossings/dewrx.toml
 	@for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
 	    folder=build/crossings/$$corner-$$(echo $$at | tr = -); \
@@ -68,7 +92,7 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extract
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

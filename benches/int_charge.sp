@@ -95,15 +95,15 @@ while k < 8
 end
 
 * leak
-* Three points 6.5, 9.5 and 12.5 ns after the pulse peak of symbol 8, once
+* Three points 9.5, 15.5 and 21.5 ns after the pulse peak of symbol 8, once
 * the squarer's tail has gone, less the same points of symbol 10: the
 * pulse's share decays exponentially, and the ratio of the two steps gives
 * the time constant.
 let leak = vector(3)
 let k = 0
 while k < 3
-  let ts = 353n + k * 3n
-  let tz = 433n + k * 3n
+  let ts = 356n + k * 6n
+  let tz = 436n + k * 6n
   let leak[k] = -999
   meas tran vk find vout at=$&ts
   meas tran vz find vout at=$&tz
@@ -137,7 +137,7 @@ if step_ratio <= 1
   echo "int_charge: the held 1 does not decay, so no leak time constant can be given"
   quit 1
 end
-let leak_tau_ns = 3 / ln(step_ratio)
+let leak_tau_ns = 6 / ln(step_ratio)
 echo "s_mv = $&s_mv"
 echo "vth_mv = $&vth_mv"
 echo "iso_mv = $&iso_mv"

@@ -86,7 +86,7 @@ XCS2  sg2    vss                cap_cmim     w=37u  l=37u
 XMGI  tx     bp     vdd   vdd  sg13_lv_pmos w=1u   l=0.5u  ng=1   ; 5 uA sets XMG1's Vgs
 XMG1  tx     ty     vss   vss  sg13_lv_nmos w=2u   l=2u    ng=1   ; its Vgs lies across XRG
 XMG2  tp     tx     ty    vss  sg13_lv_nmos w=2u   l=0.5u  ng=1   ; follower, closes the loop
-XRG   ty     vss    vss        rppd         w=0.5u l=56u   b=0    ; 29 kohm
+XRG   ty     vss    vss        rppd         w=0.5u l=46u   b=0    ; 24 kohm, V_TH near 40 mV with the drawn output wiring
 XCG   tx     vss                cap_cmim     w=9u   l=9u          ; dominant pole of the Vgs loop
 XMGD  tp     tp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=4   ; mirror diode, four units
 XMTH  th     tp     vdd   vdd  sg13_lv_pmos w=1u   l=0.5u  ng=1   ; a quarter of the Vgs current
@@ -108,6 +108,11 @@ XMP1  d1     park_en park vss  sg13_lv_nmos w=4u   l=0.13u ng=1
 XMP2  d2     park_en park vss  sg13_lv_nmos w=4u   l=0.13u ng=1
 XMW3  th     win    out_n vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMP3  th     win_b  park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+* The threshold switches' twins on out_p carry no current. Without them the
+* window's closing charge lands on out_n alone, and with the drawn wiring's
+* imbalance V_TH fell by a third.
+XMW4  thd    win    out_p vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMP4  thd    win_b  park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMR1  out_p  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMR2  out_n  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 

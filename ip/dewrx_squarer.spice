@@ -80,7 +80,7 @@ XMK2  out_p  bn     qp    vss  sg13_lv_nmos w=48u   l=0.13u ng=12
 * 1 ns, and their midpoint is the common-mode sense.
 XMPL1 out_p  bp     vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=4   ; 4 units, 86 uA
 XMPL2 out_n  bp     vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=4
-XRL1  cm     out_p  vss        rppd         w=1u    l=38u   b=0    ; 9.9 kohm
-XRL2  cm     out_n  vss        rppd         w=1u    l=38u   b=0
+XRL1  cm     out_p  vss        rppd         w=1u    l=48u   b=0    ; 12.5 kohm, room for the drawn fold wiring
+XRL2  cm     out_n  vss        rppd         w=1u    l=48u   b=0
 
 .ends dewrx_squarer
