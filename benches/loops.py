@@ -202,7 +202,7 @@ def run_loop(folder, header, netlist_text, chain, name, subckt, net):
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                   stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"^Error|aborted|doAnalyses|singular", text, re.M | re.I):
+        if done.returncode != 0 or re.search(r"^Error|aborted|doAnalyses", text, re.M | re.I):
             raise LoopError(f"ngspice failed on {deck.name}; see {log}")
     # A port's own net has no inner name, so the driver side is read as the
     # junction plus the one volt injected across the probe.

@@ -27,11 +27,11 @@ PLACEMENT = {
     ],
     "dewrx_integrator": [
         ["XMS1", "XMK1", "XMA1", "XMC1", "XMR1", "XMP1", "XMW1", "XMB2", "XRV.a", "XRV.b", "XRV.c", "XRV.d",
-         "XRPK", "XMB7", "XMG1", "XMG2", "XCG"] + [f"XRG.{k}" for k in "abcde"]
+         "XMG1", "XCG"] + [f"XRG.{k}" for k in "abcde"]
         + ["XMI2", "XMN1", "XMN2", "XMW3", "XMP3", "~XMW2", "~XMP2", "~XMP4", "~XMW4", "~XMR2", "~XMC2", "~XMA2", "~XMK2", "~XMS2"],
         ["XMLP", "XRT", "XMV", "XRL.a", "XRL.b", "XMB1", "XMB6", "XMGI", "XMGD", "XMTH", "XMC3", "XMT1",
          "dummy.XM1", "XM1.a", "XM2.a", "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMI1", "XMN3", "XMN4",
-         "XMV2", "XMV3"],
+         "XMV2", "XMV3", "XMG2", "XMB7", "XRPK"],
         [],
         ["XCBP", "XCC1", "XCS1", "XCI1", "XRS", "XCI2", "XCS2", "XCC2"],
     ],
@@ -55,7 +55,7 @@ SUPPLIES = ("vdd", "vss")
 SHIELD = ["vss"]
 # The squarer runs at 3.9 GHz and gets wider track spacing. The integrator
 # holds charge next to switching lines, so its held nets get vss shields.
-SHIELDED = {"dewrx_integrator": {"out_p", "out_n", "d1", "d2", "sg1", "sg2", "g_p", "g_n", "e1", "e2"}}
+SHIELDED = {"dewrx_integrator": {"out_p", "out_n", "d1", "d2", "sg1", "sg2", "g_p", "g_n", "e1", "e2", "c1", "c2"}}
 DROP_WIDTH = 0.3
 COLUMN_PITCH = 0.6
 RISER_SPACE = 4.0

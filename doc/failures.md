@@ -101,3 +101,19 @@ The Vgs-over-rppd loop of failure 23 closed at 740 to 800 MHz with 12 degrees of
 ## 25 Leak measured through the threshold ramp
 
 The int_charge bench measured the output leak on a 1 whose window stayed open for 30 ns. I_TH flows into one output during the whole window, and once the threshold became larger at slow its ramp took that output out of the cascodes' range, so the figure at slow fell from 23 to 13 ns when the threshold grew, with no change in the output resistance. The bench now opens a second long window on a 0 and takes the difference of the two, which removes the ramp, and it fails when the difference does not decay.
+
+## 26 Held 0s moved by supply ripple
+
+After the threshold of failure 23, the ripple bench's weakest 0 at slow fell to 13.6 mV and at fast to 20.1 mV. The integrator's bp node is a PMOS diode loaded by about 1 pF of tail, clamp and threshold gates, so it cannot follow 40 MHz ripple with 1 ns edges, and every PMOS source on it changed its current with each edge. A 1 pF cap_cmim from bp to vdd holds their Vsg, and the weakest 0 is now 31.7 mV at slow and 26.9 mV at fast (schematic core).
+
+## 27 Threshold halved by the drawn core
+
+The first extraction of the integrator gave V_TH of 23 mV at tt against 44 mV on the schematic. Removing single capacitors from the extracted netlist showed the cause: the auto-zero hold node sg2 had 1.6 fF of coupling to win_b, and sg1 had none. Each window edge moved sg2 by about 0.8 mV, and the sink's 2.4 mS turned that into 1.8 uA of differential current during the window, against 3.4 uA of I_TH. The risers of the held nets now keep 1.5 um from every other net's drop, and the threshold switch has an idle twin on out_p so that both outputs take the same closing charge. V_TH on the extracted core is now 42.7, 34.9 and 42.5 mV (tt, slow, fast).
+
+## 28 Extracted core six times the device count
+
+Magic writes each gate finger as its own transistor, so the extracted squarer and integrator held 350 transistors against 62 in their schematics, and one int_charge run took about eight times as long. The receiver benches would have exceeded the 3 minute decode budget and CI its 30 minutes. `layout/reduce.py` merges fingers that share model, length, gate, body and the pair of source and drain nets, adds their widths and junction areas, and drops the two tied-off dummies of the Gm pair. It keeps every wiring capacitor, and signoff checks the result against the schematic and against Magic's capacitance.
+
+## 29 Threshold loop out of headroom at slow
+
+On the extracted core the loops bench found the Vgs-over-rppd loop's gain at 0.96 at slow, so it was no loop. Its high node carries both NMOS gate voltages, 0.39 V of XMG1 and 0.59 V of the 2/0.5 um follower, which left XMGI 0.10 V at ss, 1.08 V and 0 C, and XMGI went into triode. The follower is now 8/0.5 um with four fingers, and the loop has 100 degrees of margin at slow.
