@@ -31,7 +31,7 @@ PLACEMENT = {
         + ["XMI2", "XMN1", "XMN2", "XMW3", "XMP3", "~XMW2", "~XMP2", "~XMP4", "~XMW4", "~XMR2", "~XMC2", "~XMA2", "~XMK2", "~XMS2"],
         ["XMLP", "XRT", "XMV", "XRL.a", "XRL.b", "XMB1", "XMB6", "XMGI", "XMGD", "XMTH", "XMC3", "XMT1",
          "dummy.XM1", "XM1.a", "XM2.a", "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMI1", "XMN3", "XMN4",
-         "XMV2", "XMV3", "XMG2", "XMB7", "XRPK"],
+         "XMV2", "XMV3", "XMG2", "XMB7", "XRPK", "XMGL"],
         [],
         ["XCBP", "XCC1", "XCS1", "XCI1", "XRS", "XCI2", "XCS2", "XCC2"],
     ],

@@ -117,3 +117,7 @@ Magic writes each gate finger as its own transistor, so the extracted squarer an
 ## 29 Threshold loop out of headroom at slow
 
 On the extracted core the loops bench found the Vgs-over-rppd loop's gain at 0.96 at slow, so it was no loop. Its high node carries both NMOS gate voltages, 0.39 V of XMG1 and 0.59 V of the 2/0.5 um follower, which left XMGI 0.10 V at ss, 1.08 V and 0 C, and XMGI went into triode. The follower is now 8/0.5 um with four fingers, and the loop has 100 degrees of margin at slow.
+
+## 30 Threshold loop holding current in power-down
+
+With the Vgs-over-rppd threshold, the pdown bench read 0.94 uA at the fast corner against 0.45 uA before. In power-down XMGI turns off, but the loop keeps XMG1 just subthreshold and drains its high node with a current that falls only a decade every 89 mV, so the follower and the rppd still carried current microseconds after pd rose. A 0.5/8 um NMOS gated by bp now empties the node once bp rises to vdd, and draws under 1.5 uA from it while active. The pdown bench reads 0.66 uA at fast.
