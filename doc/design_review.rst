@@ -277,3 +277,156 @@ wake-up. The wake bench was then run at tt with 10 fixed-seed mismatch
 samples (``signoff sim signoff/dewrx.toml wake --corner tt --samples 10``),
 and every sample decoded all four cases' bursts 4 of 4, with the first
 correct symbol at 176.6 ns at the latest.
+
+5 Review of the first cut at the corners
+========================================
+
+The first cut was rerun at each corner with the held integrator output read
+at the end of every hold, and the reference was simulated alone into a diode
+load. The cases below were measured there. Each was repaired at its cause,
+and the figures in the last column come from the runs named in the README on
+the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - S in the receiver was about 224, 102 and 138 mV (tt, slow, fast)
+       against the 120 mV floor. At slow the squarer gave 50 mV of peak for
+       93 mV from the LNA, at fast the integrator's output common mode sat at
+       332 mV below its cascodes, and the reference gave 14.3 to 32.8 uA for
+       20 uA. The block benches used ideal 20 uA sources and hid all of it.
+     - high
+     - Every block bench takes its bias from ``dewrx_bias``. The squarer's
+       currents are ratios of the reference's 20 uA, with PMOS source loads,
+       cascoded quad and a tail-slice common-mode loop (failures 19, 20).
+       The integrator's clamp level tracks vdd through a scaled pair half and
+       its cascode gates sit below it (failure 22). I_TH is an NMOS Vgs over
+       rppd (failures 23, 24, 29).
+     - decode rows at every corner, which print ``s_mv`` and ``vth_mv``;
+       ``sq_gain`` (row square_gain) and ``int_charge`` (row threshold) on
+       the drawn blocks; ``make mismatch`` for sigma.
+   * - N2
+     - After release the clamp level's 10 kohm absorbed both couplings' charge
+       with a 65 to 85 ns time constant, and the first 1 held 164 mV at tt
+       and 42 mV at slow against 180 and 72 mV settled.
+     - high
+     - The clamp level comes from 2.9 kohm under a scaled pair half, and the
+       clamp switches are 2 um wide (failure 21).
+     - ``first_one_pct`` of the decode and wake benches at every corner.
+   * - N3
+     - The ripple bench's weakest 1 at slow was 19 mV.
+     - medium
+     - N1 and N2, and a 1 pF bypass from the integrator's bp to vdd, so
+       that its PMOS sources keep their Vsg through the ripple edges
+       (failure 26).
+     - ripple row at every corner, with both margins printed.
+   * - N4
+     - Gm at +/-250 mV was 5.1, 12.9 and 5.0% low (R5), and the outputs
+       leaked back with about 9 ns in the 5 ns window (G3).
+     - medium
+     - The cascode gates leave the pair its drain room at ss, and the sink
+       cascodes are 0.5 um long. The leak is measured on the difference of a
+       1 and a 0 in long windows, which removes the threshold's ramp
+       (failure 25).
+     - ``int_gm`` (``gm_250_pct``) and ``int_charge`` (``leak_tau_ns``) at
+       every corner.
+   * - N5
+     - Only the reference's loop had a stability bench. The squarer and
+       preamp common-mode loops, the auto-zero loop and the LNA bias replica
+       had none.
+     - medium
+     - The ``loops`` bench opens each loop at the gates it drives, injects
+       a voltage and a current there in turn, and prints each phase margin.
+       The threshold loop of N1 was added to it, and its first design rang
+       with 8 degrees of margin (failure 24).
+     - loop_stability row at every corner.
+
+6 Review of the changes made for the corners
+============================================
+
+The repairs of section 5 changed the threshold scheme, the integrator's
+clamp level and cascode bias, and the squarer's loads and common-mode loop.
+That list, with the specification, the plan and the changed subcircuits,
+went to one reviewer who had no part in the design and ran no simulation.
+The findings are below, with the runs that answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The threshold loop has no power-down control. Once XMGI turns off,
+       the loop keeps XMG1 just subthreshold and its high node falls about
+       a decade every 89 mV, so microseconds after pd the follower and the
+       rppd still draw current.
+     - high
+     - A 0.5/8 um NMOS gated by bp empties the node once bp rises in
+       power-down (failure 30). The pdown bench had read 0.94 uA at fast.
+     - powerdown_current row, which runs the macro active for 290 ns before
+       pd.
+   * - V2
+     - The plan's Gm/C and the netlist's I_TH give V_TH of 151 mV for each
+       volt of XMG1's Vgs, so the plan's 40 mV needs an unlikely 0.27 V. The
+       comment's claim that the rppd tracks the Vgs does not hold over
+       temperature, where the rppd moves under 1%.
+     - medium
+     - XRG is set from the simulated V_TH on the drawn core, not from the
+       plan's Gm/C. The comment now says that V_TH follows the Vgs over
+       temperature.
+     - threshold row on the drawn integrator; ``vth_mv`` of the decode
+       bench at every corner and at the crossings.
+   * - V3
+     - At ss the tail keeps about 0.14 V, and at +/-250 mV the rising source
+       takes 0.1 V of it, which by estimate costs over 10% of Gm.
+     - medium
+     - None: the measured compression stays within 5%.
+     - ``int_gm`` at slow and at the ss crossings.
+   * - V4
+     - The 1 pF on bp slows the integrator's bias at wake-up, by estimate
+       120 to 130 ns at slow against a first valid dump at 125 ns.
+     - medium
+     - None: the wake bench shows the first 1 at full size.
+     - wake bench (``first_one_pct``, first_ns) at every corner.
+   * - V5
+     - By estimate the squarer's common-mode loop has 20 to 30 degrees of
+       margin with the couplings floating, and its load changes fourteen
+       times between dump and the window.
+     - medium
+     - None: the measured margins are well above 45 degrees. The loops bench
+       measures it with dump high; one run outside the bench with dump low
+       and the other loops removed gave 63.5, 66.5 and 61.7 degrees (tt,
+       slow, fast) on the schematic.
+     - loop_stability row (dump high); the dump-low case is not in CI.
+   * - V6
+     - XMTH is 1/0.5 um, about 4% of I_TH at 1 sigma, which is not in the
+       offset split.
+     - low
+     - None: the spread of V_TH over the mismatch samples is small beside
+       the margins.
+     - decode mismatch at tt in CI and at slow and fast in
+       ``make mismatch`` (sigma of ``vth_mv``).
+   * - V7
+     - The integrator draws 0.6 to 0.7 mA against its 0.3 mA line.
+     - low
+     - None: the macro stays near 10.4 mW at tt against 15 mW.
+     - active_power row.
+
+The reviewer also found these sound: the threshold loop's dynamics, the
+clamp's settling and charge injection, the sink drains' level, the squarer's
+current balance, sink mirror and power-down leakage, and the core's MIM
+area. The reviewer could not settle the threshold stack's headroom at
+1.08 V, which the loops bench had found short before the follower was
+widened (failure 29), nor the output room of the cascodes at ss and the
+squarer pair's drain room at ff, which the crossings runs cover.

@@ -121,3 +121,7 @@ On the extracted core the loops bench found the Vgs-over-rppd loop's gain at 0.9
 ## 30 Threshold loop holding current in power-down
 
 With the Vgs-over-rppd threshold, the pdown bench read 0.94 uA at the fast corner against 0.45 uA before. In power-down XMGI turns off, but the loop keeps XMG1 just subthreshold and drains its high node with a current that falls only a decade every 89 mV, so the follower and the rppd still carried current microseconds after pd rose. A 0.5/8 um NMOS gated by bp now empties the node once bp rises to vdd, and draws under 1.5 uA from it while active. The pdown bench reads 0.66 uA at fast.
+
+## 31 Threshold loop out of headroom with low resistors at ss
+
+`make crossings` on revision 1296f09 found the threshold loop's gain at 0.80 at ss, 1.08 V and 0 C with the bcs resistors. The lower rppd raises the follower's current and its Vgs, and XMGI lost its saturation again. XMG1 is now 4/1 um in weak inversion, which takes about 45 mV off the loop's high node, and XRG is shortened to hold I_TH. The loops bench at that crossing now gives 92.8 degrees for the threshold loop and 61.8 degrees for the least loop.
