@@ -18,13 +18,15 @@ clk, sym ---> input gates (kit cells, blocked in power-down) ------------dump---
 
 ## 1 Status
 
-The whole receiver exists as a first cut on transistors: the six blocks in `ip/`, the top level `ip/dewrx_rx.spice` and the sequencer `rtl/dewrx_seq.sv`, which runs in every receiver bench through d_cosim on Icarus. Nothing is drawn yet. The model, the sequencer's own bench, reset test and flow, the core layout, the datasheet and the planted faults are not built. `signoff/pending` lists them with every row that is open, and CI prints that list.
+The whole receiver exists on transistors: the six blocks in `ip/`, the top level `ip/dewrx_rx.spice` and the sequencer `rtl/dewrx_seq.sv`, which runs in every receiver bench through d_cosim on Icarus. The squarer and the integrator are drawn by `layout/core.py` from the kit's device cells, and every receiver bench simulates them from their C-only extraction. The model, the sequencer's own bench, reset test and flow, the 64-symbol decode, the datasheet, the model's fault and the logic fault are not built yet. `signoff/pending` lists them with every row that is open, and CI prints that list.
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and that is the state of this revision.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. The two core configurations end SIGNOFF PASS. The receiver's configuration ends SIGNOFF OPEN, which means that everything that failed is on the pending list.
+
+The whole of CI (`.ci/run` on a clean clone of revision 6cc5cc3 with an empty HOME, 8 cores) took 17 minutes 59 seconds of wall time and 119 minutes of CPU time. The receiver's configuration met 15 of its 22 rows, with the other 7 on the pending list, and both core configurations ended SIGNOFF PASS with their two planted faults caught: one half of the Gm pair drawn onto the other half's drain (caught by LVS) and the threshold switch steered into the wrong output (caught by the threshold row at every corner).
 
 ## 2 Results
 
-Every figure below comes from the schematic (no layout is extracted), from `signoff sim signoff/dewrx.toml BENCH --corner CORNER --samples 0` on this revision, and the same benches run in CI's `signoff run`. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high resistors and capacitors) and fast (ff, 1.32 V, 70 C, low resistors and capacitors). The table gives the specification's rows.
+Every figure in this section comes from the extracted core, with the LNA, reference, preamp, comparator and gates from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 70 C, bcs resistors and capacitors). The rows of the table below come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision 6cc5cc3.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -33,59 +35,127 @@ Every figure below comes from the schematic (no layout is extracted), from `sign
 | ripple (50 mV, 40 MHz on vdd, two ripple phases) | ripple | 12 | 12 | 12 | 12 |
 | wake_burst (four-symbol burst, fewest of four cases) | wake | 4 | 4 | 4 | 4 |
 | wake_time (release to first correct symbol, longest) | wake | 200 ns | 176.6 ns | 176.7 ns | 176.6 ns |
-| lna_gain (lowest, 3.2 to 4.6 GHz) | lna | 10 dB | 13.9 dB | 13.1 dB | 14.2 dB |
-| lna_s11 (highest, 3.3 to 4.5 GHz) | lna | -8 dB | -21.2 dB | -19.5 dB | -15.7 dB |
-| noise_figure at 4 GHz, estimated from .noise (stretch) | nf | 5 dB | 3.9 dB | 4.3 dB | 3.9 dB |
-| powerdown_current (clk running, 2 to 3 us after pd) | pdown | 1 uA | 0.10 uA | 0.09 uA | 0.44 uA |
-| active_power | decode | 15 mW | 10.1 mW | 5.7 mW | 17.3 mW |
+| lna_gain (lowest, 3.2 to 4.6 GHz) | lna | 10 dB | 13.6 dB | 13.0 dB | 13.8 dB |
+| lna_s11 (highest, 3.3 to 4.5 GHz) | lna | -8 dB | -21.3 dB | -19.5 dB | -15.8 dB |
+| noise_figure at 4 GHz, estimated from .noise (stretch) | nf | 5 dB | 3.9 dB | 4.2 dB | 3.9 dB |
+| powerdown_current (clk running, 2.3 to 3.3 us after pd) | pdown | 1 uA | | | 0.66 uA |
+| active_power | decode | 15 mW | 10.4 mW | 5.9 mW | 17.7 mW |
 | bias_startup (lowest reference after start) | startup | 90 % | 100 % | 100 % | 100 % |
 | bias_stability (settling after a 1 ns kick) | kick | 50 ns | 10.7 ns | 14.3 ns | 8.0 ns |
+| loop_stability (least phase margin of the local loops) | loops | 45 deg | 75.8 deg | 68.3 deg | 76.7 deg |
+| decode_mismatch, 10 samples at tt | decode | 12 | 12 in every sample | | |
+| noinput_mismatch, 20 samples at tt | noinput | 12 | 12 in every sample | | |
 
-The mismatch rows run at tt with fixed seeds (`--samples 10` for decode, `--samples 20` for noinput). Every decode sample gave 12 of 12, with the weakest 1 at 130 mV and the weakest 0 at 35 mV over the samples, and every noinput sample gave 12 zeros, with the weakest 0 at 31 mV. Over 20 mismatch samples of the int_charge bench, V_TH spans 37.5 to 44.1 mV and S spans 158 to 205 mV.
+The specification holds power-down current at the fast corner and active power at the typical corner only, so the other figures of those rows are for information. The power-down current was 0.07 uA at tt and 0.05 uA at slow in `signoff sim signoff/dewrx.toml pdown` on revision 1296f09, whose circuit differs from 6cc5cc3 only in the threshold's reference device.
 
-The specification holds power-down current at the fast corner and active power at the typical corner only, so the other two figures of each row are for information. The decode bench took 2 minutes 37 seconds of CPU time for one run at tt (wake-up and 12 symbols, 645 ns at a 10 ps maximum step), measured while seven other simulations shared the machine, against the 3 minutes allowed. The top-level deck holds 130 transistors with the bench drivers. The whole of CI (`.ci/run` on a clean clone of revision 8e1f48e, 8 cores) took 11 minutes 26 seconds of wall time and 82 minutes of CPU time, and ended SIGNOFF OPEN with 14 of 21 rows met and the other 7 on the pending list. The held integrator output gives the decision margins, and the table below lists the weakest 1 and the weakest 0 of each run.
+### 2.1 Decision margins
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| decode, weakest 1 / weakest 0 | 164 / 40 mV | 42 / 20 mV | 94 / 44 mV |
-| noinput, weakest 0 | 38 mV | 13 mV | 44 mV |
-| ripple, weakest 1 / weakest 0 over both phases | 115 / 33 mV | 19 / 24 mV | 64 / 31 mV |
-
-The block benches print the figures that carry no locked row. Their figures come from the same kind of run.
+The decode bench prints S (the settled held 1 plus V_TH), V_TH (minus the settled held 0), the first 1 after release as a share of the settled 1, and the weakest held 1 and 0. The table below gives them from the same CI run. The wake bench's share compares each burst's first 1 with its last.
 
 | Figure | Bench | Target | tt | slow | fast |
 |---|---|---|---|---|---|
-| Squarer equivalent peak for 100 mV RF peak (area / 0.753 ns) | sq_gain | 175 mV or more | 262 mV | 255 mV | 261 mV |
-| Integrator S, 20 mV pulse | int_charge | 120 mV or more | 197 mV | 187 mV | 177 mV |
-| Integrator V_TH | int_charge | 27 to 65 mV | 41.8 mV | 37.9 mV | 39.2 mV |
-| Last 1 of a run against an isolated 1 | int_charge | within 3 % | 0.02 % | 0.20 % | 0.005 % |
-| Reset level (integrator output common mode) | int_charge | | 414 mV | 470 mV | 350 mV |
-| Gm, small signal, (i_p - i_n) / v_in | int_gm | | 435 uS | 433 uS | 453 uS |
-| Gm at +/-250 mV against small signal | int_gm | within 5 % | -5.1 % | -12.9 % | -5.0 % |
-| Preamp gain | pre_gain | 8 or more | 8.5 | 8.8 | 8.1 |
-| Preamp input capacitance, Miller included | pre_gain | | 130 fF | 129 fF | 129 fF |
-| Decision delay at 10 mV held overdrive | cmp_delay | 4 ns | 1.4 ns | 1.6 ns | 1.3 ns |
-| Comparator trip points, referred to the preamp input | cmp_delay | | +/-2.0 mV | +/-2.0 mV | +/-1.5 mV |
-| Coil Q at 3.9 GHz (input, load), series DC resistance | lna_q | 10, 5 ohm at most | 10, 10, 3 ohm | | |
+| S, 20 mV pulse | decode | 120 mV or more | 312.7 mV | 177.0 mV | 326.8 mV |
+| V_TH | decode | 27 to 65 mV | 41.6 mV | 39.6 mV | 33.8 mV |
+| First 1 against the settled 1 | decode | 95 % or more | 99.8 % | 99.2 % | 99.8 % |
+| First 1 against the burst's last 1, least of four cases | wake | 95 % or more | 99.4 % | 96.8 % | 99.4 % |
+| Weakest 1 / weakest 0 | decode | | 270.6 / 41.6 mV | 136.3 / 39.6 mV | 292.4 / 33.8 mV |
+| Weakest 0 | noinput | | 41.6 mV | 39.6 mV | 33.8 mV |
+| Weakest 1 / weakest 0 over both ripple phases | ripple | | 238.9 / 39.2 mV | 101.2 / 31.0 mV | 203.2 / 21.7 mV |
 
-The Gm compression misses its target at tt and slow and is on the pending list. The integrator's outputs also leak back with a time constant near 9 ns during the window, so its effective Gm/C is below the small-signal value.
+The offset's sigma is taken as the spread of the held 0 over the mismatch samples, because the held 0 carries every offset of the decision path and no signal. Over the samples of section 4.1 it is at most 2.4 mV, so 3 sigma is at most 7.3 mV. With that, S - V_TH - 3 sigma is at least 130 mV and V_TH - 3 sigma at least 26.5 mV at every corner, against 40 and 15 mV. Under ripple the weakest 1 less 3 sigma is at least 94 mV and the weakest 0 less 3 sigma at least 14.4 mV at fast, against the 15 mV that the decode bench must meet. The ripple bench's first-1 share swings from 83 to 122% because the ripple phase differs from one 1 to the next.
 
-## 3 Tools
+### 2.2 Block benches
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at the corners and with mismatch, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The block benches print the figures that carry no locked row. Each takes its bias from `dewrx_bias` and loads its block as in the receiver. The figures below come from `signoff sim signoff/dewrx.toml sq_gain int_charge int_gm pre_gain cmp_delay --corner tt,slow,fast --samples 0` on revision 6cc5cc3, with the squarer and integrator extracted.
 
-## 4 Use
+| Figure | Bench | Target | tt | slow | fast |
+|---|---|---|---|---|---|
+| Reference current into bn_int | sq_gain | 20 uA | 20.5 uA | 13.7 uA | 30.9 uA |
+| Squarer equivalent peak for 100 mV RF peak (area / 0.753 ns) | sq_gain | 175 mV or more | 297.5 mV | 246.4 mV | 298.5 mV |
+| Squarer supply current | sq_gain | | 1.05 mA | 0.67 mA | 1.62 mA |
+| Integrator S, 20 mV pulse through the extracted squarer | int_charge | | 262.0 mV | 165.1 mV | 268.6 mV |
+| Integrator V_TH | int_charge | 27 to 65 mV | 42.0 mV | 40.3 mV | 34.0 mV |
+| Last 1 of a run against an isolated 1 | int_charge | within 3 % | 0.01 % | 0.04 % | 0.001 % |
+| Output leak time constant in the window | int_charge | | 14.7 ns | 17.4 ns | 9.8 ns |
+| Reset level (integrator output common mode) | int_charge | | 420 mV | 440 mV | 408 mV |
+| Gm, small signal, (i_p - i_n) / v_in | int_gm | | 515 uS | 434 uS | 612 uS |
+| Gm at +/-250 mV against small signal | int_gm | within 5 % | -0.27 % | -2.43 % | -0.20 % |
+| Preamp gain at the reset level | pre_gain | 8 or more | 9.2 | 8.8 | 9.0 |
+| Decision delay at 10 mV held overdrive | cmp_delay | 4 ns | 1.4 ns | 2.0 ns | 1.2 ns |
+| Comparator trip points, referred to the preamp input | cmp_delay | | +/-1.9 mV | +/-2.0 mV | +/-1.5 mV |
 
-Two commands do all the set-up on a fresh machine. The table below lists them.
+The leak is measured on the difference of a 1 and a 0 whose windows stay open for 30 ns, which removes the threshold's own ramp. The two drawn blocks' rows, from CI's runs of their own configurations, are 301.6, 251.7 and 301.5 mV for the squarer's equivalent peak (at least 175 mV) and 42.0, 40.3 and 34.0 mV for the integrator's V_TH (27 to 65 mV), at tt, slow and fast.
+
+### 2.3 Local loops
+
+The loops bench builds the receiver's analog chain from the top level's own lines, with win low and dump high, opens each loop at the gates that it drives, and injects a voltage and then a current there (double injection). The table below gives each loop's phase margin from the CI run.
+
+| Loop | Opened at | tt | slow | fast |
+|---|---|---|---|---|
+| Squarer output common mode | XMTC gate (cm) | 85.7 deg | 100.0 deg | 76.7 deg |
+| Preamp common mode | sink gates (cm) | 78.6 deg | 77.3 deg | 79.7 deg |
+| Integrator auto-zero, dump high | XMS1 gate (sg1) | 75.8 deg | 68.3 deg | 77.5 deg |
+| Threshold Vgs over rppd | XMG2 gate (tx) | 91.4 deg | 91.9 deg | 91.5 deg |
+| LNA bias replica | XM5 gate (ib) | 146.7 deg | 149.1 deg | 142.3 deg |
+
+The squarer's loop with the couplings floating (dump low) is not in the bench. One run of a bench copy with dump low and the other loops removed gave 63.5, 66.5 and 61.7 degrees on the schematic of an earlier squarer revision with the same loop.
+
+## 3 Core layout
+
+`layout/core.py` places the kit's PCells (SG13_dev) for `dewrx_squarer` and `dewrx_integrator` in rows, reads every size and net from the two schematics, wires each net on its own Metal2 track with Metal3 drops, and labels every port in the top cell. The integrator's Gm pair is drawn ABBA with a tied-off dummy at each end, its held nets have vss shields, and the risers of held nets keep 1.5 um from every other net's drop. The squarer's quad, pair, sinks and cascodes are mirror-symmetric. The integrating and auto-zero capacitors are drawn side by side in one orientation, not as interleaved unit arrays, which is on the pending list.
+
+| Cell | Size | Area | DRC | LVS |
+|---|---|---|---|---|
+| dewrx_squarer | 101.0 x 73.5 um | 7425 um2 | 0 errors | match |
+| dewrx_integrator | 211.5 x 106.0 um | 22412 um2 | 0 errors | match |
+| Core | | 29837 um2 (0.03 mm2 allowed) | | |
+
+`make extract` takes Magic's extraction through `signoff extract` on a copy of each configuration without its `extracted` key, and `layout/reduce.py` merges the fingers that share model, length, gate, body and source and drain nets, and drops the pair's two shorted dummies. Magic writes 354 transistors for the two cells against 63 in the schematics, and the merged netlist, which keeps every wiring capacitor, holds 63. Signoff checks it against the schematic and against Magic's capacitance. One decode run at tt with the extracted core took 156 s of CPU time (`/usr/bin/time signoff sim signoff/dewrx.toml decode --corner tt -j 1` on revision 9fd10f2, with the machine loaded by other runs), against 180 s allowed. `doc/layout_squarer.png` and `doc/layout_integrator.png` are made by `make layout-png`.
+
+## 4 Records outside CI
+
+### 4.1 Mismatch
+
+`make mismatch` runs decode with 10 and noinput with 20 fixed-seed samples at slow and at fast. The table below gives its run on revision 6cc5cc3, and the CI run's tt samples for comparison. Sigma is the samples' population standard deviation.
+
+MISMATCH_TABLE
+
+### 4.2 Crossings
+
+`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. The table below gives the main figures of the run on 1296f09.
+
+| Crossing | Decode | S / V_TH | Weakest 1 / 0 | Least loop margin | sq_equiv | Power |
+|---|---|---|---|---|---|---|
+| ss, 1.32 V, 0 C | 12 | 320.4 / 45.0 mV | 273.9 / 44.9 mV | 77.3 deg | 356.0 mV | 9.4 mW |
+| ss, 1.08 V, 70 C | 12 | 188.4 / 43.3 mV | 143.7 / 43.3 mV | 71.9 deg | 215.2 mV | 7.8 mW |
+| ff, 1.08 V, 70 C | 12 | 223.5 / 41.2 mV | 182.0 / 41.2 mV | 75.0 deg | 227.1 mV | 11.8 mW |
+| ff, 1.32 V, 0 C | 12 | 428.9 / 47.0 mV | 381.2 / 46.9 mV | 76.4 deg | 370.1 mV | 13.9 mW |
+| ss with bcs passives | 12 | 177.8 / 41.4 mV | 136.3 / 41.4 mV | no loop (failure 31) | 250.5 mV | 7.4 mW |
+| ff with wcs passives | 12 | 345.2 / 35.1 mV | 307.5 / 35.1 mV | 75.2 deg | 321.1 mV | 14.0 mW |
+
+At every crossing the LNA's gain stayed at 12.4 dB or more and its S11 at -16.6 dB or less, the kick settled within 12.2 ns, the preamp's gain was 7.7 or more at the ends of the reset range, and the decision delay at most 2.0 ns.
+
+## 5 Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, Python 3 with pytest and KLayout's Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at the corners and with mismatch, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+## 6 Use
+
+The commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make decode` | builds the sequencer for d_cosim and runs the 12-symbol decode at the typical corner, printing the sent and decoded patterns and the figures |
+| `make decode` | builds the sequencer for d_cosim and the core's extraction, and runs the 12-symbol decode at the typical corner, printing the sent and decoded patterns and the figures |
+| `make layout` | draws the squarer and integrator into `build/layout/` |
+| `make extract` | draws the core, extracts it through signoff and merges its fingers into `build/reduced/` |
+| `make layout-png` | redraws `doc/layout_squarer.png` and `doc/layout_integrator.png` from the GDS |
+| `make mismatch` | decode and noinput with fixed-seed mismatch samples at slow and fast (section 4.1) |
+| `make crossings` | the crossings of section 4.2 |
 | `make test` | runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/`, and prints the pending list |
 
 `.ci/run` calls `make test`.
 
-## 5 Repository
+## 7 Repository
 
 The folders are listed below.
 
@@ -94,6 +164,7 @@ The folders are listed below.
 | `ip/` | one SPICE subcircuit for each block, and the top level `dewrx_rx.spice` |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice benches, the receiver bench harness and the measurement scripts |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and test inputs in `tests/cases/` |
-| `doc/` | design-review findings and design failures |
+| `layout/` | the core's layout script, its picture script and the finger merge of its extraction |
+| `signoff/` | the receiver's and the two core blocks' sign-off configurations, the copies of the locked limits and the pending list |
+| `tests/` | tests of the measurement code, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design-review findings, design failures and the layout pictures |

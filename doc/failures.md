@@ -125,3 +125,7 @@ With the Vgs-over-rppd threshold, the pdown bench read 0.94 uA at the fast corne
 ## 31 Threshold loop out of headroom with low resistors at ss
 
 `make crossings` on revision 1296f09 found the threshold loop's gain at 0.80 at ss, 1.08 V and 0 C with the bcs resistors. The lower rppd raises the follower's current and its Vgs, and XMGI lost its saturation again. XMG1 is now 4/1 um in weak inversion, which takes about 45 mV off the loop's high node, and XRG is shortened to hold I_TH. The loops bench at that crossing now gives 92.8 degrees for the threshold loop and 61.8 degrees for the least loop.
+
+## 32 Ripple margin of the 0s at fast
+
+With the weak-inversion threshold device of failure 31, V_TH at fast fell to 33.8 mV, and the ripple bench's weakest 0 there was 21.7 mV. Less 3 sigma of offset from `make mismatch` at fast (2.46 mV at 1 sigma), that left 14.3 mV against the 15 mV that the decode bench must keep. XRG is now 37 um long, which raises V_TH to 45.7, 42.8 and 37.5 mV on the drawn integrator (tt, slow, fast), and the ripple bench's weakest 0 at fast to 24.0 mV.
