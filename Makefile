@@ -25,8 +25,11 @@ $(VVP): rtl/dewrx_seq.sv
 # ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
+# The kit's PCell library writes and deletes fixed names in the temporary
+# folder, so two layout runs at once (parallel fault builds) each get their own.
 layout:
-	$(PYTHON_EXE) layout/core.py build/layout
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py build/layout; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # Magic's extraction comes from signoff on a copy of each configuration without
 # the extracted key; reduce.py merges its fingers into the schematic's devices.

@@ -22,11 +22,11 @@ The whole receiver exists on transistors: the six blocks in `ip/`, the top level
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The two core configurations end SIGNOFF PASS. The receiver's configuration ends SIGNOFF OPEN, which means that everything that failed is on the pending list.
 
-The whole of CI (`.ci/run` on a clean clone of revision 6cc5cc3 with an empty HOME, 8 cores) took 17 minutes 59 seconds of wall time and 119 minutes of CPU time. The receiver's configuration met 15 of its 22 rows, with the other 7 on the pending list, and both core configurations ended SIGNOFF PASS with their two planted faults caught: one half of the Gm pair drawn onto the other half's drain (caught by LVS) and the threshold switch steered into the wrong output (caught by the threshold row at every corner).
+The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) ran twice. On revision 6cc5cc3, alone on the machine, it took 17 minutes 59 seconds of wall time and 119 minutes of CPU time and passed: the receiver's configuration met 15 of its 22 rows, with the other 7 on the pending list, and both core configurations ended SIGNOFF PASS with their two planted faults caught, one half of the Gm pair drawn onto the other half's drain (caught by LVS) and the threshold switch steered into the wrong output (caught by the threshold row at every corner). On revision e181d74, which raised the threshold, it took 33 minutes 8 seconds beside the mismatch runs of section 4.1. The receiver met the same 15 rows and the squarer passed, but one fault build of the integrator failed on a race in the kit's PCell import (failure 33). The fix in the Makefile was checked by `signoff run signoff/dewrx_integrator.toml` alone, which ended SIGNOFF PASS with both faults caught. CI was not run again after that fix.
 
 ## 2 Results
 
-Every figure in this section comes from the extracted core, with the LNA, reference, preamp, comparator and gates from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 70 C, bcs resistors and capacitors). The rows of the table below come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision 6cc5cc3.
+Every figure in this section comes from the extracted core, with the LNA, reference, preamp, comparator and gates from their schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 70 C, bcs resistors and capacitors). The rows of the table below come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision e181d74.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure in this section comes from the extracted core, with the LNA, refere
 | decode_mismatch, 10 samples at tt | decode | 12 | 12 in every sample | | |
 | noinput_mismatch, 20 samples at tt | noinput | 12 | 12 in every sample | | |
 
-The specification holds power-down current at the fast corner and active power at the typical corner only, so the other figures of those rows are for information. The power-down current was 0.07 uA at tt and 0.05 uA at slow in `signoff sim signoff/dewrx.toml pdown` on revision 1296f09, whose circuit differs from 6cc5cc3 only in the threshold's reference device.
+The specification holds power-down current at the fast corner and active power at the typical corner only, so the other figures of those rows are for information. The power-down current was 0.07 uA at tt and 0.05 uA at slow in `signoff sim signoff/dewrx.toml pdown` on revision 1296f09, whose circuit differs from e181d74 only in the threshold's reference device and rppd.
 
 ### 2.1 Decision margins
 
@@ -54,37 +54,37 @@ The decode bench prints S (the settled held 1 plus V_TH), V_TH (minus the settle
 
 | Figure | Bench | Target | tt | slow | fast |
 |---|---|---|---|---|---|
-| S, 20 mV pulse | decode | 120 mV or more | 312.7 mV | 177.0 mV | 326.8 mV |
-| V_TH | decode | 27 to 65 mV | 41.6 mV | 39.6 mV | 33.8 mV |
+| S, 20 mV pulse | decode | 120 mV or more | 312.2 mV | 174.7 mV | 328.2 mV |
+| V_TH | decode | 27 to 65 mV | 45.4 mV | 42.0 mV | 37.3 mV |
 | First 1 against the settled 1 | decode | 95 % or more | 99.8 % | 99.2 % | 99.8 % |
-| First 1 against the burst's last 1, least of four cases | wake | 95 % or more | 99.4 % | 96.8 % | 99.4 % |
-| Weakest 1 / weakest 0 | decode | | 270.6 / 41.6 mV | 136.3 / 39.6 mV | 292.4 / 33.8 mV |
-| Weakest 0 | noinput | | 41.6 mV | 39.6 mV | 33.8 mV |
-| Weakest 1 / weakest 0 over both ripple phases | ripple | | 238.9 / 39.2 mV | 101.2 / 31.0 mV | 203.2 / 21.7 mV |
+| First 1 against the burst's last 1, least of four cases | wake | 95 % or more | 99.4 % | 96.7 % | 99.4 % |
+| Weakest 1 / weakest 0 | decode | | 266.4 / 45.4 mV | 131.6 / 42.0 mV | 290.5 / 37.3 mV |
+| Weakest 0 | noinput | | 45.4 mV | 42.0 mV | 37.3 mV |
+| Weakest 1 / weakest 0 over both ripple phases | ripple | | 236.1 / 42.9 mV | 96.1 / 32.2 mV | 202.3 / 24.0 mV |
 
-The offset's sigma is taken as the spread of the held 0 over the mismatch samples, because the held 0 carries every offset of the decision path and no signal. Over the samples of section 4.1 it is at most 2.4 mV, so 3 sigma is at most 7.3 mV. With that, S - V_TH - 3 sigma is at least 130 mV and V_TH - 3 sigma at least 26.5 mV at every corner, against 40 and 15 mV. Under ripple the weakest 1 less 3 sigma is at least 94 mV and the weakest 0 less 3 sigma at least 14.4 mV at fast, against the 15 mV that the decode bench must meet. The ripple bench's first-1 share swings from 83 to 122% because the ripple phase differs from one 1 to the next.
+The offset's sigma is taken as the spread of the held 0 over the mismatch samples, because the held 0 carries every offset of the decision path and no signal. Over the samples of section 4.1 it is at most 2.63 mV (fast), so 3 sigma is at most 7.9 mV. With that, S - V_TH - 3 sigma is at least 124 mV and V_TH - 3 sigma at least 29.4 mV at every corner, against 40 and 15 mV. Under ripple the weakest 1 less 3 sigma is at least 88 mV and the weakest 0 less 3 sigma at least 16.1 mV (fast), against the same 40 and 15 mV. The ripple bench's first-1 share swings from 83 to 122% because the ripple phase differs from one 1 to the next.
 
 ### 2.2 Block benches
 
-The block benches print the figures that carry no locked row. Each takes its bias from `dewrx_bias` and loads its block as in the receiver. The figures below come from `signoff sim signoff/dewrx.toml sq_gain int_charge int_gm pre_gain cmp_delay --corner tt,slow,fast --samples 0` on revision 6cc5cc3, with the squarer and integrator extracted.
+The block benches print the figures that carry no locked row. Each takes its bias from `dewrx_bias` and loads its block as in the receiver. The figures below come from `signoff sim signoff/dewrx.toml BENCH --corner tt,slow,fast --samples 0` with the squarer and integrator extracted, for int_charge and int_gm on revision e181d74 and for the others on 6cc5cc3, which differs from it only in the length of the threshold's rppd.
 
 | Figure | Bench | Target | tt | slow | fast |
 |---|---|---|---|---|---|
 | Reference current into bn_int | sq_gain | 20 uA | 20.5 uA | 13.7 uA | 30.9 uA |
 | Squarer equivalent peak for 100 mV RF peak (area / 0.753 ns) | sq_gain | 175 mV or more | 297.5 mV | 246.4 mV | 298.5 mV |
 | Squarer supply current | sq_gain | | 1.05 mA | 0.67 mA | 1.62 mA |
-| Integrator S, 20 mV pulse through the extracted squarer | int_charge | | 262.0 mV | 165.1 mV | 268.6 mV |
-| Integrator V_TH | int_charge | 27 to 65 mV | 42.0 mV | 40.3 mV | 34.0 mV |
-| Last 1 of a run against an isolated 1 | int_charge | within 3 % | 0.01 % | 0.04 % | 0.001 % |
-| Output leak time constant in the window | int_charge | | 14.7 ns | 17.4 ns | 9.8 ns |
-| Reset level (integrator output common mode) | int_charge | | 420 mV | 440 mV | 408 mV |
+| Integrator S, 20 mV pulse through the extracted squarer | int_charge | | 261.4 mV | 162.9 mV | 269.8 mV |
+| Integrator V_TH | int_charge | 27 to 65 mV | 45.8 mV | 42.8 mV | 37.5 mV |
+| Last 1 of a run against an isolated 1 | int_charge | within 3 % | 0.01 % | 0.04 % | 0.0001 % |
+| Output leak time constant in the window | int_charge | | 15.0 ns | 22.4 ns | 10.0 ns |
+| Reset level (integrator output common mode) | int_charge | | 421 mV | 441 mV | 408 mV |
 | Gm, small signal, (i_p - i_n) / v_in | int_gm | | 515 uS | 434 uS | 612 uS |
 | Gm at +/-250 mV against small signal | int_gm | within 5 % | -0.27 % | -2.43 % | -0.20 % |
 | Preamp gain at the reset level | pre_gain | 8 or more | 9.2 | 8.8 | 9.0 |
 | Decision delay at 10 mV held overdrive | cmp_delay | 4 ns | 1.4 ns | 2.0 ns | 1.2 ns |
 | Comparator trip points, referred to the preamp input | cmp_delay | | +/-1.9 mV | +/-2.0 mV | +/-1.5 mV |
 
-The leak is measured on the difference of a 1 and a 0 whose windows stay open for 30 ns, which removes the threshold's own ramp. The two drawn blocks' rows, from CI's runs of their own configurations, are 301.6, 251.7 and 301.5 mV for the squarer's equivalent peak (at least 175 mV) and 42.0, 40.3 and 34.0 mV for the integrator's V_TH (27 to 65 mV), at tt, slow and fast.
+The leak is measured on the difference of a 1 and a 0 whose windows stay open for 30 ns, which removes the threshold's own ramp. The two drawn blocks' rows, from CI's runs of their own configurations on e181d74, are 301.6, 251.7 and 301.5 mV for the squarer's equivalent peak (at least 175 mV) and 45.7, 42.8 and 37.5 mV for the integrator's V_TH (27 to 65 mV), at tt, slow and fast.
 
 ### 2.3 Local loops
 
@@ -95,7 +95,7 @@ The loops bench builds the receiver's analog chain from the top level's own line
 | Squarer output common mode | XMTC gate (cm) | 85.7 deg | 100.0 deg | 76.7 deg |
 | Preamp common mode | sink gates (cm) | 78.6 deg | 77.3 deg | 79.7 deg |
 | Integrator auto-zero, dump high | XMS1 gate (sg1) | 75.8 deg | 68.3 deg | 77.5 deg |
-| Threshold Vgs over rppd | XMG2 gate (tx) | 91.4 deg | 91.9 deg | 91.5 deg |
+| Threshold Vgs over rppd | XMG2 gate (tx) | 91.7 deg | 92.2 deg | 91.8 deg |
 | LNA bias replica | XM5 gate (ib) | 146.7 deg | 149.1 deg | 142.3 deg |
 
 The squarer's loop with the couplings floating (dump low) is not in the bench. One run of a bench copy with dump low and the other loops removed gave 63.5, 66.5 and 61.7 degrees on the schematic of an earlier squarer revision with the same loop.
@@ -116,9 +116,18 @@ The squarer's loop with the couplings floating (dump low) is not in the bench. O
 
 ### 4.1 Mismatch
 
-`make mismatch` runs decode with 10 and noinput with 20 fixed-seed samples at slow and at fast. The table below gives its run on revision 6cc5cc3, and the CI run's tt samples for comparison. Sigma is the samples' population standard deviation.
+`make mismatch` runs decode with 10 and noinput with 20 fixed-seed samples at slow and at fast. The table below gives its run on revision e181d74, and the CI run's tt samples on the same revision for comparison. Sigma is the samples' population standard deviation.
 
-MISMATCH_TABLE
+| Run | Corner | Correct (fewest) | Weakest 1 | Weakest 0 | S | V_TH (sigma) |
+|---|---|---|---|---|---|---|
+| decode, 10 samples, `make mismatch` | slow | 12 | 90.3 mV | 37.1 mV | 133.6 to 200.1 mV | 37.4 to 43.8 mV (2.18 mV) |
+| decode, 10 samples, `make mismatch` | fast | 12 | 265.1 mV | 34.4 mV | 302.3 to 347.5 mV | 34.4 to 42.3 mV (2.63 mV) |
+| noinput, 20 samples, `make mismatch` | slow | 12 | | 34.4 mV | | (2.17 mV) |
+| noinput, 20 samples, `make mismatch` | fast | 12 | | 34.3 mV | | (1.99 mV) |
+| decode, 10 samples, CI | tt | 12 | 216.8 mV | 41.6 mV | 260.5 to 344.1 mV | 41.6 to 50.8 mV (2.57 mV) |
+| noinput, 20 samples, CI | tt | 12 | | 41.2 mV | | (1.82 mV) |
+
+Every sample of every run decoded all 12 symbols. S spreads over the samples by about 19 mV at 1 sigma, mostly through the squarer's gain, while the held 0, which carries the offsets, spreads by 2 to 2.6 mV. The first 1 after release held at least 96.0% of the settled 1 in every sample. Two earlier runs of the decode half, on revisions 1296f09 and 6cc5cc3, gave the same picture (weakest 1 at slow 92.9 and 94.6 mV, V_TH sigma 1.4 to 2.5 mV).
 
 ### 4.2 Crossings
 

@@ -129,3 +129,7 @@ With the Vgs-over-rppd threshold, the pdown bench read 0.94 uA at the fast corne
 ## 32 Ripple margin of the 0s at fast
 
 With the weak-inversion threshold device of failure 31, V_TH at fast fell to 33.8 mV, and the ripple bench's weakest 0 there was 21.7 mV. Less 3 sigma of offset from `make mismatch` at fast (2.46 mV at 1 sigma), that left 14.3 mV against the 15 mV that the decode bench must keep. XRG is now 37 um long, which raises V_TH to 45.7, 42.8 and 37.5 mV on the drawn integrator (tt, slow, fast), and the ripple bench's weakest 0 at fast to 24.0 mV.
+
+## 33 Fault builds racing in the kit's PCell import
+
+CI on revision e181d74 failed one planted fault as no catch: its build had stopped because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it, and signoff built both faults of the integrator at once. `make layout` now gives each run its own temporary folder. `signoff run signoff/dewrx_integrator.toml` then caught both faults.
