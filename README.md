@@ -98,11 +98,11 @@ The loops bench builds the receiver's analog chain from the top level's own line
 | Threshold Vgs over rppd | XMG2 gate (tx) | 91.7 deg | 92.2 deg | 91.8 deg |
 | LNA bias replica | XM5 gate (ib) | 146.7 deg | 149.1 deg | 142.3 deg |
 
-The squarer's loop with the couplings floating (dump low) is not in the bench. One run of a bench copy with dump low and the other loops removed gave 63.5, 66.5 and 61.7 degrees on the schematic of an earlier squarer revision with the same loop.
+The squarer's loop with the couplings floating (dump low) is not in the bench. One run of a copy of `benches/loops.py` with dump low and the other loops removed, on the schematic squarer of revision 26b58fc (the same loop, with 9.9 kohm load resistors instead of 12.5 kohm), gave 63.5, 66.5 and 61.7 degrees at tt, slow and fast.
 
 ## 3 Core layout
 
-`layout/core.py` places the kit's PCells (SG13_dev) for `dewrx_squarer` and `dewrx_integrator` in rows, reads every size and net from the two schematics, wires each net on its own Metal2 track with Metal3 drops, and labels every port in the top cell. The integrator's Gm pair is drawn ABBA with a tied-off dummy at each end, its held nets have vss shields, and the risers of held nets keep 1.5 um from every other net's drop. The squarer's quad, pair, sinks and cascodes are mirror-symmetric. The integrating and auto-zero capacitors are drawn side by side in one orientation, not as interleaved unit arrays, which is on the pending list.
+`layout/core.py` places the kit's PCells (SG13_dev) for `dewrx_squarer` and `dewrx_integrator` in rows, reads every size and net from the two schematics, wires each net on its own Metal2 track with Metal3 drops, and labels every port in the top cell. The integrator's Gm pair is drawn ABBA with a tied-off dummy at each end, its held nets have vss shields, and the risers of held nets keep 1.5 um from every other net's drop. The squarer's quad, pair, sinks and cascodes are mirror-symmetric. The integrating and auto-zero capacitors are drawn side by side in one orientation, not as interleaved unit arrays, which is on the pending list. The sizes below come from `make extract` on revision 396773e, and DRC and LVS from CI's runs of the two core configurations on e181d74, whose layout differs only in the threshold rppd's length.
 
 | Cell | Size | Area | DRC | LVS |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ The squarer's loop with the couplings floating (dump low) is not in the bench. O
 | dewrx_integrator | 211.5 x 106.0 um | 22412 um2 | 0 errors | match |
 | Core | | 29837 um2 (0.03 mm2 allowed) | | |
 
-`make extract` takes Magic's extraction through `signoff extract` on a copy of each configuration without its `extracted` key, and `layout/reduce.py` merges the fingers that share model, length, gate, body and source and drain nets, and drops the pair's two shorted dummies. Magic writes 354 transistors for the two cells against 63 in the schematics, and the merged netlist, which keeps every wiring capacitor, holds 63. Signoff checks it against the schematic and against Magic's capacitance. One decode run at tt with the extracted core took 156 s of CPU time (`/usr/bin/time signoff sim signoff/dewrx.toml decode --corner tt -j 1` on revision 9fd10f2, with the machine loaded by other runs), against 180 s allowed. `doc/layout_squarer.png` and `doc/layout_integrator.png` are made by `make layout-png`.
+`make extract` takes Magic's extraction through `signoff extract` on a copy of each configuration without its `extracted` key, and `layout/reduce.py` merges the fingers that share model, length, gate, body and source and drain nets, and drops the pair's two shorted dummies. In that `make extract` run Magic wrote 354 transistors for the two cells against 63 in the schematics, and the merged netlist, which keeps every wiring capacitor, holds 63. Signoff checks it against the schematic and against Magic's capacitance. One decode run at tt with the extracted core took 156 s of CPU time (`/usr/bin/time signoff sim signoff/dewrx.toml decode --corner tt -j 1` on revision 9fd10f2, with the machine loaded by other runs), against 180 s allowed. `doc/layout_squarer.png` and `doc/layout_integrator.png` are made by `make layout-png`.
 
 ## 4 Records outside CI
 

@@ -100,7 +100,7 @@ The Vgs-over-rppd loop of failure 23 closed at 740 to 800 MHz with 12 degrees of
 
 ## 25 Leak measured through the threshold ramp
 
-The int_charge bench measured the output leak on a 1 whose window stayed open for 30 ns. I_TH flows into one output during the whole window, and once the threshold became larger at slow its ramp took that output out of the cascodes' range, so the figure at slow fell from 23 to 13 ns when the threshold grew, with no change in the output resistance. The bench now opens a second long window on a 0 and takes the difference of the two, which removes the ramp, and it fails when the difference does not decay.
+The int_charge bench measured the output leak on a 1 whose window stayed open for 30 ns. I_TH flows into one output during the whole window, and once the threshold became larger at slow its ramp took that output out of the cascodes' range, so the figure at slow fell from 23 to 13 ns when the threshold grew, with no change in the output resistance. The bench now opens a second long window on a 0 and takes the difference of the two, which removes the ramp, and it fails when the difference does not decay. On the first extracted integrator that check stopped the bench at slow, because 6.5 ns after the peak the slower extracted squarer was still feeding the window, so the three points now lie 9.5, 15.5 and 21.5 ns after the peak.
 
 ## 26 Held 0s moved by supply ripple
 
@@ -133,3 +133,7 @@ With the weak-inversion threshold device of failure 31, V_TH at fast fell to 33.
 ## 33 Fault builds racing in the kit's PCell import
 
 CI on revision e181d74 failed one planted fault as no catch: its build had stopped because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it, and signoff built both faults of the integrator at once. `make layout` now gives each run its own temporary folder. `signoff run signoff/dewrx_integrator.toml` then caught both faults.
+
+## 34 Threshold raised by the pair's drain wiring
+
+After the threshold follower was widened and the rows were rearranged, V_TH on the extracted integrator rose to 66.4 mV at tt against 65 mV allowed, although the operating point had not moved. The extraction showed 8.6 fF between the pair drain c2 and park_en, and none on c1. park_en falls as the window opens, and its edge pulled charge out of the out_p side through the cascode. The pair drains c1 and c2 are now among the shielded nets in `layout/core.py`, the coupling is gone, and V_TH returned to 44.5 mV before the later threshold changes.
