@@ -25,7 +25,7 @@ XRPK  pk     vss    vss        rppd         w=1u   l=5.7u  b=0    ; 1.5 kohm lif
 * with about 3 kohm instead of the 10 kohm that took 65 to 85 ns to settle.
 XMLP  rtop   bp     vdd   vdd  sg13_lv_pmos w=60u  l=0.13u ng=12  ; off in power-down, in triode when on
 XRT   rtop   rt     vss        rppd         w=1u   l=5u    b=0    ; tail stand-in, about 1.4 kohm
-XMV   vcl    vcl    rt    rt   sg13_lv_pmos w=20u  l=0.3u  ng=5   ; pair half at half its current density
+XMV   vcl    vcl    rt    rt   sg13_lv_pmos w=20u  l=0.3u  ng=5   ; half a pair device at about its current density
 XRL   vcl    vss    vss        rppd         w=1u   l=11u   b=0    ; 2.9 kohm, 0.3 (ss) to 0.49 V (ff)
 
 * cascode gate
