@@ -22,7 +22,7 @@ The whole receiver exists on transistors: the six blocks in `ip/`, the top level
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The two core configurations end SIGNOFF PASS. The receiver's configuration ends SIGNOFF OPEN, which means that everything that failed is on the pending list.
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) ran twice. On revision 6cc5cc3, alone on the machine, it took 17 minutes 59 seconds of wall time and 119 minutes of CPU time and passed: the receiver's configuration met 15 of its 22 rows, with the other 7 on the pending list, and both core configurations ended SIGNOFF PASS with their two planted faults caught, one half of the Gm pair drawn onto the other half's drain (caught by LVS) and the threshold switch steered into the wrong output (caught by the threshold row at every corner). On revision e181d74, which raised the threshold, it took 33 minutes 8 seconds beside the mismatch runs of section 4.1. The receiver met the same 15 rows and the squarer passed, but one fault build of the integrator failed on a race in the kit's PCell import (failure 33). The fix in the Makefile was checked by `signoff run signoff/dewrx_integrator.toml` alone, which ended SIGNOFF PASS with both faults caught. CI was not run again after that fix.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) ran twice. On revision 6cc5cc3, alone on the machine, it took 17 minutes 59 seconds of wall time and 119 minutes of CPU time and passed: the receiver's configuration met 15 of its 22 rows, with the other 7 on the pending list, and both core configurations ended SIGNOFF PASS with their two planted faults caught, one half of the Gm pair drawn onto the other half's drain (caught by LVS) and the threshold switch steered into the wrong output (caught by the threshold row at every corner). On revision e181d74, which raised the threshold, it took 33 minutes 8 seconds beside the mismatch runs of section 4.1. The receiver met the same 15 rows and the squarer passed, but one fault build of the integrator failed on a race in the kit's PCell import (failure 33). With the fix in the Makefile, `.ci/run` on a fresh clone of revision 396773e beside the shared folder, so that signoff also compared the locked limits, passed in 17 minutes 5 seconds of wall time and 115 minutes of CPU time: the receiver met the same 15 rows, and both core configurations ended SIGNOFF PASS with both faults caught. The later revisions change only documents, the pending list and one comment, after which the unit tests and `signoff run signoff/dewrx_integrator.toml` were run again and passed.
 
 ## 2 Results
 
