@@ -9,7 +9,7 @@ PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl layout extract layout-png decode mismatch crossings test unit signoff blocks clean
+.PHONY: all rtl layout extract layout-png decode mismatch crossings ber plots test unit signoff blocks clean
 
 all: rtl
 
@@ -86,6 +86,20 @@ crossings: rtl extract build/crossings/dewrx.toml
 	done
 	signoff sim build/crossings/dewrx.toml $(CROSS_BENCHES) --corner slow,fast --samples 0 \
 	    --out build/crossings/passives | tee build/crossings/passives.log
+
+# Bit error rate from the model at every corner
+ber: rtl extract
+	@mkdir -p build/ber
+	signoff sim signoff/dewrx.toml model --corner tt,slow,fast --samples 0 -j 2 \
+	    --out build/ber | tee build/ber/model.log
+	$(PYTHON) model/ber.py build/ber doc/ber.png | tee build/ber/table.md
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+plots: rtl extract
+	signoff sim signoff/dewrx.toml lna waves --corner tt,slow,fast --samples 0 -j 2 --out build/plots
+	$(PYTHON) doc/plots.py build/plots
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
