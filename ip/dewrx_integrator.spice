@@ -89,7 +89,7 @@ XCS2  sg2    vss                cap_cmim     w=37u  l=37u
 XMGI  tx     bp     vdd   vdd  sg13_lv_pmos w=1u   l=0.5u  ng=1   ; 5 uA sets XMG1's Vgs
 XMG1  tx     ty     vss   vss  sg13_lv_nmos w=4u   l=1u    ng=1   ; weak inversion, its Vgs lies across XRG
 XMG2  tp     tx     ty    vss  sg13_lv_nmos w=8u   l=0.5u  ng=4   ; wide follower, low Vgs keeps XMGI in saturation at ss
-XRG   ty     vss    vss        rppd         w=0.5u l=37u   b=0    ; 19 kohm, V_TH near 45 mV with the drawn output wiring
+XRG   ty     vss    vss        rppd         w=0.5u l=35.2u b=0    ; 18 kohm, V_TH near 45 mV with the drawn output wiring
 XCG   tx     vss                cap_cmim     w=9u   l=9u          ; dominant pole of the Vgs loop
 XMGL  tx     bp     vss   vss  sg13_lv_nmos w=0.5u  l=8u  ng=1   ; under 1.5 uA while bp sits low, a switch once bp rises in power-down
 XMGD  tp     tp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=4   ; mirror diode, four units
@@ -121,7 +121,10 @@ XMR1  out_p  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMR2  out_n  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * integrating capacitors
-XCI1  out_p  vss                cap_cmim     w=8u   l=8u          ; 100 fF beside the preamp gate
-XCI2  out_n  vss                cap_cmim     w=8u   l=8u
+* Two 50 fF units a side, drawn ABBA about the degeneration resistor.
+XCI1A out_p  vss                cap_cmim     w=4u   l=8u          ; 100 fF a side beside the preamp gate
+XCI1B out_p  vss                cap_cmim     w=4u   l=8u
+XCI2A out_n  vss                cap_cmim     w=4u   l=8u
+XCI2B out_n  vss                cap_cmim     w=4u   l=8u
 
 .ends dewrx_integrator

@@ -33,7 +33,7 @@ PLACEMENT = {
          "dummy.XM1", "XM1.a", "XM2.a", "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMI1", "XMN3", "XMN4",
          "XMV2", "XMV3", "XMG2", "XMB7", "XRPK", "XMGL"],
         [],
-        ["XCBP", "XCC1", "XCS1", "XCI1", "XRS", "XCI2", "XCS2", "XCC2"],
+        ["XCBP", "XCC1", "XCS1", "XCI1A", "XCI2A", "XRS", "XCI2B", "XCI1B", "XCS2", "XCC2"],
     ],
 }
 
