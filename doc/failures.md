@@ -137,3 +137,15 @@ CI on revision e181d74 failed one planted fault as no catch: its build had stopp
 ## 34 Threshold raised by the pair's drain wiring
 
 After the threshold follower was widened and the rows were rearranged, V_TH on the extracted integrator rose to 66.4 mV at tt against 65 mV allowed, although the operating point had not moved. The extraction showed 8.6 fF between the pair drain c2 and park_en, and none on c1. park_en falls as the window opens, and its edge pulled charge out of the out_p side through the cascode. The pair drains c1 and c2 are now among the shielded nets in `layout/core.py`, the coupling is gone, and V_TH returned to 44.5 mV before the later threshold changes.
+
+## 35 Threshold lowered by the integrating capacitors' units
+
+Drawing each integrating capacitor as two 4 x 8 um units in ABBA order lowered V_TH on the extracted integrator from 45.7, 42.8 and 37.5 mV to 43.6, 40.8 and 35.7 mV (tt, slow, fast). The units have half as much perimeter again as one 8 x 8 um plate, and their wiring adds to each output, so the same threshold charge lands on about 5% more capacitance. XRG is now 35.2 um long instead of 37 um, and V_TH is 45.5, 41.9 and 37.5 mV.
+
+## 36 Model chain run without its sequencer
+
+The model bench's chain run first printed no held outputs, because win never rose. ngspice lowercases the deck, so `$ROOT` in the d_cosim model line became `$root`, which the environment does not hold, and the RTL was never loaded. The bench now writes the project's path into the deck, as the wake bench does, and a log line "Unable to open" fails the run.
+
+## 37 Clamp low-pass taken against the wrong voltage
+
+The model bench's first noise estimate found the clamp's low-pass above one at high frequency. The AC source sits in series between the squarer's output and the integrator's pin, so the pin's voltage is the source's plus the squarer's response, not the source's alone. Every transfer is now taken against the pin voltage that the run computes, and the clamp's low-pass falls from 1 below 10 MHz to 0.06 at 3 GHz.
