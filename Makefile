@@ -9,7 +9,7 @@ PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl layout extract layout-png decode mismatch crossings ber plots test unit signoff blocks clean
+.PHONY: all rtl flow seq-netlist layout extract layout-png decode mismatch crossings decode64 ber plots test unit signoff blocks clean
 
 all: rtl
 
@@ -21,6 +21,28 @@ rtl: $(VVP)
 $(VVP): rtl/dewrx_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Sequencer flow
+# ------------------------------------------------------------------------------
+# ORFS rebuilds on a changed RTL but not on its own settings, so a changed
+# setting starts the flow afresh.
+FLOW_INPUTS := rtl/dewrx_seq.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+SEQ_NETLIST := build/flow/results/ihp-sg13g2/dewrx_seq/base/6_final.v
+SEQ_PORTS   := vdd vss clk sym pd cmp win dump data valid ready
+
+build/flow/inputs.stamp: $(FLOW_INPUTS)
+	rm -rf build/flow
+	@mkdir -p $(dir $@)
+	touch $@
+
+flow: build/flow/inputs.stamp
+	flow/seq_flow.sh
+
+# The gate-level view for the pdown bench; signoff compares the committed
+# ip/dewrx_seq_gl.spice with this one.
+seq-netlist: flow
+	$(PYTHON) flow/netlist_to_spice.py $(SEQ_NETLIST) build/flow/dewrx_seq_gl.spice --ports "$(SEQ_PORTS)"
 
 # ------------------------------------------------------------------------------
 # Core layout
@@ -87,12 +109,18 @@ crossings: rtl extract build/crossings/dewrx.toml
 	signoff sim build/crossings/dewrx.toml $(CROSS_BENCHES) --corner slow,fast --samples 0 \
 	    --out build/crossings/passives | tee build/crossings/passives.log
 
+# 64-symbol decode at every corner, about 11 CPU minutes each
+decode64: rtl extract
+	@mkdir -p build/decode64
+	signoff sim signoff/dewrx.toml decode64 --corner tt,slow,fast --samples 0 -j 3 \
+	    --out build/decode64/run | tee build/decode64/decode64.log
+
 # Bit error rate from the model at every corner
 ber: rtl extract
 	@mkdir -p build/ber
-	signoff sim signoff/dewrx.toml model --corner tt,slow,fast --samples 0 -j 2 \
-	    --out build/ber | tee build/ber/model.log
-	$(PYTHON) model/ber.py build/ber doc/ber.png | tee build/ber/table.md
+	signoff sim signoff/dewrx.toml model --corner tt,slow,fast --samples 0 -j 3 \
+	    --out build/ber/run | tee build/ber/model.log
+	$(PYTHON) model/ber.py build/ber/run doc/ber.png | tee build/ber/table.md
 
 # ------------------------------------------------------------------------------
 # Datasheet plots
@@ -109,7 +137,7 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl extract
+signoff: rtl extract seq-netlist
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

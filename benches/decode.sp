@@ -7,6 +7,7 @@ decode -- 12-symbol pattern at 20 mV peak after wake-up
 
 .include $ROOT/benches/rx_harness.spice
 .include $ROOT/tests/cases/pattern12.spice
+.include $ROOT/ip/dewrx_seq_cosim.spice
 
 .param rf_emf       = 40m
 .param pat_first    = 4

@@ -37,13 +37,14 @@ op
 let idd_ma = i(Vlna) * 1e3
 echo "idd_ma = $&idd_ma"
 
-ac lin 57 3.2g 4.6g
+ac lin 201 2g 6g
 let gain_db = db(abs(v(lna_p) - v(lna_n)) / 0.5)
 let s11_db  = db(abs(2 * (v(rf_p) - v(rf_n)) - 1))
 meas ac gain_min_db min gain_db from=3.2g to=4.6g
 meas ac gain_max_db max gain_db from=3.2g to=4.6g
 meas ac gain_3g9_db find gain_db at=3.9g
 meas ac s11_max_db max s11_db from=3.3g to=4.5g
+wrdata lna.dat gain_db s11_db
 
 * coil Q at 3.9 GHz from the instance's own element values
 let omega  = 2 * pi * 3.9e9

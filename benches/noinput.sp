@@ -6,6 +6,7 @@ noinput -- twelve valid symbols with no input after wake-up
 
 .include $ROOT/benches/rx_harness.spice
 .include $ROOT/tests/cases/zeros12.spice
+.include $ROOT/ip/dewrx_seq_cosim.spice
 
 .param rf_emf       = 0
 .param pat_first    = 4

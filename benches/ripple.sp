@@ -8,6 +8,7 @@ ripple -- 12-symbol pattern twice with 40 MHz supply ripple
 
 .include $ROOT/benches/rx_harness.spice
 .include $ROOT/tests/cases/pattern12.spice
+.include $ROOT/ip/dewrx_seq_cosim.spice
 
 .param rf_emf       = 40m
 .param pat_first    = 4

@@ -2,8 +2,9 @@
 * rx_harness.spice -- receiver bench harness: supplies, drivers, RF port
 * ==============================================================================
 * The including deck sets rf_emf, pat_first, pat_copies, pd_release,
-* pd_assert, ripple_pp, ripple_phase and ripple_split, includes a pattern file,
-* and defines the model dewrx_seq_cosim.
+* pd_assert, ripple_pp, ripple_phase and ripple_split, and includes a pattern
+* file and one view of the sequencer dewrx_seq. With the RTL view it also
+* defines the model dewrx_seq_cosim.
 
 .param sym_t0       = 2.5n
 .param sym_period   = 40n
@@ -53,7 +54,11 @@ Xpd_drv  pd  pd_s  vbench 0 sg13g2_buf_1
 * rounding of a few 1e-16 and an exact comparison can fail at a boundary.
 .func sym_index(t) { floor((t - sym_t0) / sym_period) }
 .func pat_offset(t) { sym_index(t) - pat_first - pat_len * floor((sym_index(t) - pat_first + 0.5) / pat_len) }
-.func word_bit(k) { floor(pat_word / pow(2, floor(k + 0.5))) - 2 * floor(pat_word / pow(2, floor(k + 0.5) + 1)) }
+* A parameter is a double, so patterns longer than 32 symbols keep their upper
+* bits in pat_word_hi, which the pattern file sets after this default.
+.param pat_word_hi  = 0
+.func bit_of(w, k) { floor(w / pow(2, floor(k + 0.5))) - 2 * floor(w / pow(2, floor(k + 0.5) + 1)) }
+.func word_bit(k) { (k < 31.5) * bit_of(pat_word, k) + (k > 31.5) * bit_of(pat_word_hi, k - 32) }
 .func sym_bit(t) { (sym_index(t) > -0.5) * (sym_index(t) < pat_first - 0.5) * pat_fill
 + + (sym_index(t) > pat_first - 0.5) * (sym_index(t) < pat_first + pat_len * pat_copies - 0.5) * word_bit(pat_offset(t)) }
 * The kit's mismatch models own the name gauss, so the bell curve is named apart.

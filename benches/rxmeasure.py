@@ -64,16 +64,20 @@ def column(table, name):
 
 
 def read_pattern(path):
-    """Bits of a pattern file (.param pat_len, pat_word, pat_fill)."""
+    """Bits of a pattern file (.param pat_len, pat_word, pat_word_hi, pat_fill)."""
     text = Path(path).read_text()
     params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, flags=re.MULTILINE))
     try:
         length = int(params["pat_len"])
-        word = int(params["pat_word"])
+        low = int(params["pat_word"])
+        high = int(params.get("pat_word_hi", "0"))
         fill = int(params.get("pat_fill", "0"))
     except (KeyError, ValueError) as error:
         raise MeasureError(f"{path} lacks a readable pat_len or pat_word") from error
-    if length <= 0 or word < 0 or word >= 2 ** length or fill not in (0, 1):
+    if not 0 <= low < 2 ** 32 or (high and length <= 32) or high < 0:
+        raise MeasureError(f"{path} holds an impossible pattern")
+    word = low + (high << 32)
+    if length <= 0 or word >= 2 ** length or fill not in (0, 1):
         raise MeasureError(f"{path} holds an impossible pattern")
     return [(word >> k) & 1 for k in range(length)], fill
 

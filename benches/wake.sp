@@ -7,6 +7,7 @@ wake -- four-symbol burst from power-down release
 
 .include $ROOT/benches/rx_harness.spice
 .include $ROOT/tests/cases/burst_one.spice
+.include $ROOT/ip/dewrx_seq_cosim.spice
 
 .param rf_emf       = 40m
 .param pat_first    = 4

@@ -1,9 +1,8 @@
 * ==============================================================================
 * dewrx_rx.spice -- dewrx receiver top level
 * ==============================================================================
-* The sequencer runs in Icarus through d_cosim. Every deck that includes this
-* file defines the model dewrx_seq_cosim, because the path to the compiled RTL
-* is known only to the deck.
+* The sequencer dewrx_seq is not defined here. Each deck includes one view of
+* it: the RTL through d_cosim, or the flow's gate-level netlist on kit cells.
 
 .subckt dewrx_rx vdd vss rf_p rf_n clk sym pd data valid ready
 
@@ -19,13 +18,7 @@ Xsym_gate sym_g sym   pd_b vdd vss sg13g2_and2_1
 * ------------------------------------------------------------------------------
 * Sequencer
 * ------------------------------------------------------------------------------
-* One threshold at mid-supply: a two-level bridge passes X between its levels,
-* and Icarus counts 0-X-1 as two rising edges.
-Aseq_in  [clk_g sym_g pd cmp] [clk_d sym_d pd_d cmp_d] dewrx_logic_in
-Aseq     [clk_d sym_d pd_d cmp_d] [win_d dump_d data_d valid_d ready_d] dewrx_seq_cosim
-Aseq_out [win_d dump_d data_d valid_d ready_d] [win_l dump_l data valid ready] dewrx_logic_out
-.model dewrx_logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-.model dewrx_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
+Xseq vdd vss clk_g sym_g pd cmp win_l dump_l data valid ready dewrx_seq
 
 * Analog control drivers
 Xwin_buf  win  win_l  vdd vss sg13g2_buf_2

@@ -68,6 +68,19 @@ def test_pattern_file_matches_its_comment():
     assert bits == PATTERN and fill == 0
 
 
+def test_long_pattern_takes_its_upper_word():
+    bits, fill = rxmeasure.read_pattern(CASES / "pattern64.spice")
+    comment = "0000001000001100001010001111001000101100111010100111110100001110"
+    assert bits == [int(bit) for bit in comment] and fill == 0
+
+
+def test_upper_word_of_a_short_pattern_fails(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text(".param pat_len = 12\n.param pat_word = 5\n.param pat_word_hi = 1\n")
+    with pytest.raises(rxmeasure.MeasureError):
+        rxmeasure.read_pattern(path)
+
+
 def test_all_correct(tmp_path, capsys):
     code, figures = decode(tmp_path, capsys, perfect())
     assert code == 0
