@@ -32,8 +32,9 @@ bench or run that covers it. A cover marked *pending* is listed in
      - Cycle 4 is a hold (win and dump low), I_TH flows only while win is high,
        and cmp is sampled at 25 ns (``rtl/dewrx_seq.sv``).
      - decode and noinput rows at every corner (the pattern holds 1-0 pairs),
-       12 of 12 at each; block bench ``cmp_delay`` at the slow corner,
-       1.6 ns at 10 mV held overdrive.
+       12 of 12 at each; block bench ``cmp_delay``, fed by the integrator,
+       where cmp settles 6 to 9 ns before the sample at every corner (M3);
+       planted fault ``logic_sample_edge``, caught by ``seq_bench``.
    * - R2
      - A plain high-pass coupling of 15 ns loses 16 to 30% of the pulse in
        the window through undershoot and baseline wander in runs of 1s.
@@ -42,8 +43,7 @@ bench or run that covers it. A cover marked *pending* is listed in
        while dump is high and floats for 15 ns; coupling capacitor at least
        19 times the pair's input capacitance.
      - block bench ``int_charge`` (isolated 1 against the last 1 of a run,
-       within 3%), 0.005 to 0.20% over the corners; model_agreement row
-       (*pending*).
+       within 3%), 0.005 to 0.20% over the corners; model_agreement row.
    * - R3
      - With the first stage floors and V_TH from the constant-gm reference, S
        at the fast corner is 61 mV against a V_TH of 77 mV, so a 1 decodes
@@ -70,9 +70,10 @@ bench or run that covers it. A cover marked *pending* is listed in
      - medium
      - rppd degeneration holding Gm within 5% up to 250 mV; the model takes Gm
        from a large-signal sweep.
-     - block bench ``int_gm`` (Gm at 250 mV against small-signal), -5.1%
-       at tt, -12.9% at slow and -5.0% at fast, so still open (*pending*);
-       model_agreement row (*pending*).
+     - block bench ``int_gm`` (Gm at 250 mV against small signal, within
+       2.4% at every corner on the extracted integrator); the model's pulse
+       sweep and the model_agreement row (met at tt, and within 8% at every
+       corner).
    * - R6
      - With the bench drivers on the macro's supply, their switching and the
        charging of the input gates add about 6 uA against the 1 uA limit, and
@@ -81,7 +82,8 @@ bench or run that covers it. A cover marked *pending* is listed in
      - Bench drivers run from a separate bench supply and only the macro's vdd
        is measured; the sequencer's gate-level netlist joins the pdown bench
        once the flow exists.
-     - powerdown_current row; gate-level sequencer in pdown (*pending*).
+     - powerdown_current row, with the flow's gate-level sequencer in the
+       pdown bench, held in reset (M1).
    * - R7
      - An input coil modelled as 20 to 41 ohm in series lifts the LNA source
        by 43 to 67 mV, which the replica does not see; gain at the band edges
@@ -97,7 +99,8 @@ bench or run that covers it. A cover marked *pending* is listed in
        12 to 13 mV with the coupling loss.
      - stretch
      - V_TH of 40 mV, 12 mV 3-sigma offset and the DC restorer.
-     - sensitivity stretch row of the model bench (*pending*).
+     - sensitivity stretch row of the model bench, printed at every corner
+       and missed at slow (``signoff/pending``, M2).
 
 2 Cases from the second review
 ==============================
@@ -237,7 +240,8 @@ and the plan. No high or medium fault was shown. The low ones are below.
      - low
      - The model carries the sampled term from kT/C of the sink gates,
        labelled as an estimate.
-     - model and its sensitivity stretch row (*pending*).
+     - the model bench's sampled-noise term (sink gates, pair gates and
+       outputs), about 1.2 to 2.1 mV rms, and its sensitivity stretch row.
    * - G2
      - The squarer's equivalent peak of 262 mV puts 257 mV at the integrator
        input for a 20 mV pulse, beyond the +/-250 mV range in which Gm must
@@ -246,8 +250,7 @@ and the plan. No high or medium fault was shown. The low ones are below.
      - None in this revision: a compressed 1 only loses margin, and every
        decode row is met. The model takes Gm from the large-signal sweep. A
        lower squarer gain is the fix if the model's agreement needs it.
-     - ``int_gm`` (*pending*, 12.9% at slow); model_agreement row
-       (*pending*).
+     - ``int_gm`` (within 2.4% at every corner); model_agreement row.
    * - G3
      - The outputs leak with about 9 ns during the window, so a window of two
        cycles leaves S - V_TH - 3 sigma at 35 mV and three cycles read a 1
@@ -264,7 +267,7 @@ and the plan. No high or medium fault was shown. The low ones are below.
      - low
      - The dummies are tied off and left out of the simulated netlist, and
        the decode run is timed again with the extracted core.
-     - decode CPU time in the README; core_layout (*pending*).
+     - decode CPU time in the README; the drawn core.
 
 The reviewer also found these sound: the auto-zero's timing against the
 sequencer, its loop stability (about 74 degrees of phase margin), charge
@@ -430,3 +433,69 @@ area. The reviewer could not settle the threshold stack's headroom at
 1.08 V, which the loops bench had found short before the follower was
 widened (failure 29), nor the output room of the cascodes at ss and the
 squarer pair's drain room at ff, which the crossings runs cover.
+
+7 Findings while building the model, the sequencer and its flow
+================================================================
+
+The model bench, the sequencer's gate-level netlist in the pdown bench and
+the block benches fed by the integrator measured the cases below. None
+changes the architecture, so no further review was held. Each figure comes
+from the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the flow's gate-level sequencer held in reset in the pdown bench,
+       power-down current at the fast corner was 1.031 uA against 1 uA. The
+       logic drew 0.36 uA against its 0.3 uA share, and four 4/1 um sinks
+       of the reference, with the full supply across them, 0.1 uA.
+     - high
+     - Each sink of the reference's p-type outputs is stacked with a 2/0.13
+       um switch that opens in power-down, and the flow no longer buffers the
+       sequencer's ports, which meet kit gates inside the macro.
+     - powerdown_current row, with the gate-level sequencer (R6).
+   * - M2
+     - The estimated noise at the integrator output is 4.4 to 7.4 mV rms
+       against the plan's 1.5 mV typical and 3 mV at any corner. The
+       squarer's baseband noise dominates, and the clamp stores a second
+       copy of it below about 130 MHz.
+     - medium
+     - None in this revision: the decode and noinput rows hold on silent
+       transistors, and the model carries the estimate into the error rate.
+       At fast the die at 3 sigma of offset has an error floor of 5e-5 from
+       0s read as 1.
+     - model bench (noise terms), ``make ber``; sensitivity stretch row.
+   * - M3
+     - Fed by the real integrator, the comparator decides inside the window,
+       not on the held value: the window's opening pulls a 0 below the trip
+       point within 1 ns, and a 1 crosses it on the pulse. The delay from
+       the window's end to cmp is negative, and cmp is settled 6 to 9 ns
+       before the sample.
+     - low
+     - None: a decision before the sample is what the hold was added for
+       (R1).
+     - ``cmp_delay`` bench at every corner.
+   * - M4
+     - At fast the release of dump leaves 1.7 to 2.0 mV on the outputs,
+       above the comparator's 1.5 mV trip point, so cmp rises before every
+       window that follows a 0.
+     - low
+     - None: cmp is sampled at 25 ns, after the window and the hold.
+     - decode and noinput rows at fast.
+   * - M5
+     - The auto-zero and coupling capacitors are single plates side by side,
+       not unit arrays.
+     - low
+     - None: each auto-zero capacitor holds its own sink's sample, so their
+       ratio sets no offset, and 1% between the couplings moves the passed
+       share by 0.05%. The integrating capacitors, whose ratio does set the
+       threshold's share, are two units a side in ABBA order.
+     - threshold row of the integrator's configuration; decode and noinput
+       under mismatch.

@@ -12,6 +12,11 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
+# Ports
+# Every port meets a kit gate a few microns away inside the macro, and the
+# nine port buffers leaked about 0.05 uA in power-down at the fast corner.
+export DONT_BUFFER_PORTS = 1
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6

@@ -45,13 +45,19 @@ XMC3  ib_lna casc_p src3   src3 sg13_lv_pmos w=20u  l=0.13u ng=2   ; short for l
 * No cascodes here: each output sits one PMOS diode below vdd, so its drain
 * voltage moves little. The pull-ups take the block diodes to vdd in
 * power-down, because a floating diode node leaves the wide PMOS mirrors
-* leaking microamps at the fast corner.
-XMO4  bp_sq  gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+* leaking microamps at the fast corner. With the full supply across them the
+* four sinks alone leaked 0.1 uA at ff and 70 C, so each is stacked with a
+* switch that opens in power-down.
+XMO4  so4    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMX4  bp_sq  pd_b   so4    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO4 off in power-down
 XMU4  bp_sq  pd_b   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; pull-up in power-down
-XMO5  bp_int gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMO5  so5    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMX5  bp_int pd_b   so5    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO5 off in power-down
 XMU5  bp_int pd_b   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; pull-up in power-down
-XMO6  bp_pre gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMO6  so6    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMX6  bp_pre pd_b   so6    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO6 off in power-down
 XMU6  bp_pre pd_b   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; pull-up in power-down
-XMO7  bp_cmp gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMO7  so7    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
+XMX7  bp_cmp pd_b   so7    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO7 off in power-down
 XMU7  bp_cmp pd_b   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; pull-up in power-down
 .ends dewrx_bias
