@@ -469,7 +469,7 @@ from the run named in the README.
      - medium
      - None in this revision: the decode and noinput rows hold on silent
        transistors, and the model carries the estimate into the error rate.
-       At fast the die at 3 sigma of offset has an error floor of 5e-5 from
+       At fast the die at 3 sigma of offset has an error floor of 8e-6 from
        0s read as 1.
      - model bench (noise terms), ``make ber``; sensitivity stretch row.
    * - M3
