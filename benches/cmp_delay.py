@@ -11,8 +11,8 @@ import os
 import sys
 from pathlib import Path
 
-from model import (BIAS, DECISION, LNA_STANDIN, SQUARER_SOURCE, SQUARER_STANDIN, BenchError, preamble,
-                   read_table, run_deck)
+from model import (BIAS, DECISION, LNA_STANDIN, SQUARER_SOURCE, SQUARER_STANDIN, BenchError, integrator_circuit,
+                   preamble, read_table, run_deck)
 
 OVERDRIVE = 10e-3           # V, held past the threshold
 TOLERANCE = 1.5e-3          # V, held value against the overdrive
@@ -56,25 +56,8 @@ def held_deck(header, netlist, peaks):
     window = " + ".join(f"box(time, {ns(start(k) + OPEN)}, {ns(start(k) + CLOSE)})" for k in range(len(peaks)))
     release = " + ".join(f"box(time, {ns(start(k) + RELEASE)}, {ns(start(k) + SAMPLE)})"
                          for k in range(len(peaks)))
-    return preamble("cmp_delay held -- decisions on the held integrator output", header, netlist, True) \
-        + BIAS + LNA_STANDIN + SQUARER_STANDIN + f"""
-.func ramp(x) {{ min(max(x / 80p, 0), 1) }}
-.func box(t, a, b) {{ ramp(t - a) - ramp(t - b) }}
-.func bell(x) {{ exp(-2.7726 * x * x) }}
-Bwin_s  win_s  0 V = {{vdd}} * ({window})
-Bdump_s dump_s 0 V = {{vdd}} * (1 - ({release}))
-Xwbuf   win    win_s  vbench 0 sg13g2_buf_2
-Xdbuf   dump   dump_s vbench 0 sg13g2_buf_2
-Cwwin   win    0 20f
-Cwdump  dump   0 30f
-Bsrc_p  src_p  0 V = {SOURCE_LEVEL} + ({drive}) / 2
-Bsrc_n  src_n  0 V = {SOURCE_LEVEL} - ({drive}) / 2
-Rsp     src_p  sq_p {SQUARER_SOURCE}
-Rsn     src_n  sq_n {SQUARER_SOURCE}
-Cwsp    sq_p   0 10f
-Cwsn    sq_n   0 10f
-Xint    vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
-""" + DECISION + f"""Vclk    clk    0 0
+    return integrator_circuit(header, netlist, "cmp_delay held -- decisions on the held integrator output",
+                              SOURCE_LEVEL, drive, window, release) + f"""Vclk    clk    0 0
 Xff     q qn clk cmp vbench vbench 0 sg13g2_dfrbp_1
 .control
 save v(vdd) v(win) v(cmp) v(int_p) v(int_n)

@@ -317,24 +317,7 @@ def integrator_deck(header, netlist, title, cm, peaks, long_from=None):
         long = long_from is not None and k >= long_from
         window.append(f"box(time, {begin + 15:.4f}n, {begin + (45 if long else 20):.4f}n)")
         release.append(f"box(time, {begin + 10:.4f}n, {begin + (50 if long else 25):.4f}n)")
-    return preamble(title, header, netlist, True) + BIAS + LNA_STANDIN + SQUARER_STANDIN + f"""
-.func ramp(x) {{ min(max(x / 80p, 0), 1) }}
-.func box(t, a, b) {{ ramp(t - a) - ramp(t - b) }}
-.func bell(x) {{ exp(-2.7726 * x * x) }}
-Bwin_s  win_s  0 V = {{vdd}} * ({' + '.join(window)})
-Bdump_s dump_s 0 V = {{vdd}} * (1 - ({' + '.join(release)}))
-Xwbuf   win   win_s  vbench 0 sg13g2_buf_2
-Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
-Cwwin   win   0 20f
-Cwdump  dump  0 30f
-Bsrc_p  src_p 0 V = {cm} + ({drive}) / 2
-Bsrc_n  src_n 0 V = {cm} - ({drive}) / 2
-Rsp     src_p sq_p {SQUARER_SOURCE}
-Rsn     src_n sq_n {SQUARER_SOURCE}
-Cwsp    sq_p 0 10f
-Cwsn    sq_n 0 10f
-Xint    vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
-""" + DECISION + f"""
+    return integrator_circuit(header, netlist, title, cm, drive, " + ".join(window), " + ".join(release)) + f"""
 .control
 save v(sq_p) v(sq_n) v(int_p) v(int_n) v(pre_p) v(pre_n)
 tran 10p {stop:.4f}n 0 20p
@@ -342,6 +325,28 @@ let vin = v(sq_p) - v(sq_n)
 let vout = v(int_p) - v(int_n)
 let vpre = v(pre_p) - v(pre_n)
 """
+
+
+def integrator_circuit(header, netlist, title, level, drive, window, release):
+    """The integrator fed with drive from the squarer's output resistance, win and dump as given."""
+    return preamble(title, header, netlist, True) + BIAS + LNA_STANDIN + SQUARER_STANDIN + f"""
+.func ramp(x) {{ min(max(x / 80p, 0), 1) }}
+.func box(t, a, b) {{ ramp(t - a) - ramp(t - b) }}
+.func bell(x) {{ exp(-2.7726 * x * x) }}
+Bwin_s  win_s  0 V = {{vdd}} * ({window})
+Bdump_s dump_s 0 V = {{vdd}} * (1 - ({release}))
+Xwbuf   win   win_s  vbench 0 sg13g2_buf_2
+Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
+Cwwin   win   0 20f
+Cwdump  dump  0 30f
+Bsrc_p  src_p 0 V = {level} + ({drive}) / 2
+Bsrc_n  src_n 0 V = {level} - ({drive}) / 2
+Rsp     src_p sq_p {SQUARER_SOURCE}
+Rsn     src_n sq_n {SQUARER_SOURCE}
+Cwsp    sq_p 0 10f
+Cwsn    sq_n 0 10f
+Xint    vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
+""" + DECISION
 
 
 def symbol_measures(k, begin, long):

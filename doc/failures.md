@@ -149,3 +149,11 @@ The model bench's chain run first printed no held outputs, because win never ros
 ## 37 Clamp low-pass taken against the wrong voltage
 
 The model bench's first noise estimate found the clamp's low-pass above one at high frequency. The AC source sits in series between the squarer's output and the integrator's pin, so the pin's voltage is the source's plus the squarer's response, not the source's alone. Every transfer is now taken against the pin voltage that the run computes, and the clamp's low-pass falls from 1 below 10 MHz to 0.06 at 3 GHz.
+
+## 38 Power-down current over 1 uA with the gate-level sequencer
+
+With the flow's gate-level sequencer on transistors in the pdown bench, power-down current at the fast corner read 1.031 uA against 1 uA. Operating points of the macro in power-down, with a zero-volt source in each block's supply, put 0.36 uA in the logic, 0.20 uA in the integrator, 0.16 uA in the reference and the rest below 0.1 uA a block. Shrinking one device at a time showed 0.1 uA in the reference's four 4/1 um sinks of the p-type outputs, which keep the full supply across them while the pull-ups hold the block diodes at vdd. Each sink now has a 2/0.13 um NMOS in series, gated by pd_b, and the flow no longer buffers the sequencer's ports (64 cells to 56). The pdown bench reads 0.893 uA.
+
+## 39 Shorter clamp-level switch rejected for its layout
+
+The integrator's 60/0.13 um clamp-level switch XMLP leaked 0.1 uA in power-down at fast, and a 0.26 um length cut that to 0.01 uA with the clamp level 2 mV lower. Drawn, the longer device moved the integrator's rows, the cell grew to 216.6 x 106.5 um (core 30484 um2 against 30000 um2), and the new wiring lowered V_TH to 37.9, 34.8 and 31.7 mV. A 24 um wide switch also widened the cell. The switch stays as it was, and the current was found in the reference instead (failure 38).
