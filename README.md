@@ -22,13 +22,13 @@ The whole receiver exists on transistors: the six blocks in `ip/`, the top level
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver's configuration and both core configurations end SIGNOFF PASS.
 
-`.ci/run` on a clean clone of revision dccdb02 beside the shared folder, with an empty HOME, took 29 minutes 17 seconds of wall time and 148 minutes of CPU time on 8 cores, and passed. The receiver's configuration met its 22 binding rows, printed its two stretch rows (the noise figure met, the sensitivity missed at slow), compared its locked limits and the committed gate-level netlist with the one just built, and caught both of its planted faults: the squarer's outputs crossed into the integrator (model_agreement at 178.5%) and cmp sampled on the edge that closes the window (5671 mismatches in the sequencer bench). Both core configurations caught theirs, one half of the Gm pair drawn onto the other half's drain (LVS) and the threshold switch steered into the wrong output (the threshold row). The pdown bench, which carries the sequencer's 56 cells on transistors through a 2.25 us run, is the longest run at 14 CPU minutes.
+`.ci/run` ran twice on clean clones beside the shared folder, with an empty HOME, on 8 cores, and passed both times. On revision dccdb02 it took 29 minutes 17 seconds of wall time and 148 minutes of CPU time. On revision 18e5e8f, which adds the datasheet and a change to cmp_delay.py that leaves its decks as they were, it took 32 minutes 57 seconds and 163 minutes, over the 30 minutes that CI aims at, with every figure equal to the first run's. The receiver's configuration met its 22 binding rows, printed its two stretch rows (the noise figure met, the sensitivity missed at slow), compared its locked limits and the committed gate-level netlist with the one just built, and caught both of its planted faults: the squarer's outputs crossed into the integrator (model_agreement at 178.5%) and cmp sampled on the edge that closes the window (5671 mismatches in the sequencer bench). Both core configurations caught theirs, one half of the Gm pair drawn onto the other half's drain (LVS) and the threshold switch steered into the wrong output (the threshold row). The pdown bench, which carries the sequencer's 56 cells on transistors through a 2.25 us run, is the longest run at 14 CPU minutes.
 
 `signoff/pending` holds one row, the sensitivity stretch row, which is printed and gates nothing: the model puts the input for a bit error rate of 1e-3 at 11.4 mV at slow against 10 mV (section 4.4).
 
 ## 2 Results
 
-The table below gives every row of the specification at each corner from that CI run. The figures, their sources and the block benches behind them are in the datasheet, `doc/datasheet.md`, sections 5 to 9.
+The table below gives every row of the specification at each corner from those CI runs. The figures, their sources and the block benches behind them are in the datasheet, `doc/datasheet.md`, sections 5 to 9.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The specification holds power-down current at the fast corner and active power a
 | decode, 10 samples, CI | tt | 12 | 227.9 mV | 44.3 mV | 277.6 to 356.8 mV | 44.3 to 47.5 mV (1.22 mV) |
 | noinput, 20 samples, CI | tt | 12 | | 41.8 mV | | (1.47 mV) |
 
-Every sample of every run decoded all 12 symbols. S spreads over the samples mostly through the squarer's gain, while the held 0, which carries the offsets, spreads by 1.2 to 2.2 mV. The first 1 after release held at least 93.9% of the settled 1 (one sample at slow), against the 95% that the coupling's budget allows, and at least 99.6% at fast. The earlier run on revision e181d74 gave the same picture (weakest 1 at slow 90.3 mV, V_TH sigma at most 2.63 mV).
+Every sample of every run decoded all 12 symbols. S spreads over the samples mostly through the squarer's gain, while the held 0, which carries the offsets, spreads by 1.2 to 2.2 mV. The first 1 after release held at least 93.9% of the settled 1 (one sample at slow), below the 95% that this figure aims at, and at least 99.6% at fast. The earlier run on revision e181d74 gave the same picture (weakest 1 at slow 90.3 mV, V_TH sigma at most 2.63 mV).
 
 ### 4.2 Crossings
 

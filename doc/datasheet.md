@@ -63,7 +63,7 @@ The macro has the three modes below.
 
 ## 5 Electrical characteristics
 
-Every row of the specification is listed below with its worst figure at each corner and where that figure comes from. The squarer and integrator are simulated from their C-only extraction in every receiver bench, and the LNA, reference, preamp, comparator and kit gates from their schematics. In the source column, "extracted" means a receiver bench with the drawn core, "schematic" a bench on the LNA, which is not drawn, with the extracted squarer as load, "model" the model bench, and "RTL" and "layout" the sequencer's benches and flow. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
+Every row of the specification is listed below with its worst figure at each corner and where that figure comes from. The squarer and integrator are simulated from their C-only extraction in every receiver bench, and the LNA, reference, preamp, comparator and kit gates from their schematics. In the source column, "extracted" means a receiver bench with the drawn core, "schematic" a bench on blocks that are not drawn (the LNA with the extracted squarer as load, or the reference with the LNA for start-up and the kick), "model" the model bench, and "RTL" and "layout" the sequencer's benches and flow. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives).
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -79,8 +79,8 @@ Every row of the specification is listed below with its worst figure at each cor
 | wake_time: release to the first correct symbol, longest | 200 ns | 176.6 ns | 176.7 ns | 176.6 ns | extracted |
 | powerdown_current: clk running, sequencer at gate level in reset | 1 uA | | | 0.893 uA | extracted |
 | active_power while decoding | 15 mW | 10.36 mW | | | extracted |
-| bias_startup: lowest reference current after a supply ramp or release | 90 % | 100.0 % | 100.0 % | 100.0 % | extracted |
-| bias_stability: settling within 1% after a 1 ns kick | 50 ns | 10.6 ns | 14.3 ns | 8.0 ns | extracted |
+| bias_startup: lowest reference current after a supply ramp or release | 90 % | 100.0 % | 100.0 % | 100.0 % | schematic |
+| bias_stability: settling within 1% after a 1 ns kick | 50 ns | 10.6 ns | 14.3 ns | 8.0 ns | schematic |
 | loop_stability: least phase margin of the local loops | 45 deg | 75.8 deg | 68.5 deg | 76.8 deg | extracted |
 | model_agreement: model against transistors, held 1 at 20 mV | 15 % | 6.45 % | | | model |
 | sensitivity at a bit error rate of 1e-3, 3-sigma die (stretch) | 10 mV | 9.14 mV | 11.44 mV (missed) | 8.70 mV | model |
@@ -110,7 +110,7 @@ The decode bench prints S (the settled held 1 plus V_TH) and V_TH (minus the set
 
 The offset's sigma is taken as the spread of the held 0, which carries every offset of the decision path and no signal. Over the tt samples of the same CI run it is 1.2 mV (decode) and 1.5 mV (noinput), and over the samples of section 6 at slow and fast at most 2.2 mV. With 3 sigma of 6.5 mV, S - V_TH - 3 sigma is at least 120 mV and V_TH - 3 sigma at least 30 mV at every corner, against 40 and 15 mV. Under ripple the weakest 0 less 3 sigma is 17.8 mV at fast.
 
-### 5.3 Local loops
+### 5.2 Local loops
 
 The loops bench builds the receiver's analog chain from the top level's own lines, with win low and dump high, opens each loop at the gates that it drives, and injects a voltage and then a current there. The table below gives each loop's phase margin from the same CI run.
 
@@ -122,7 +122,7 @@ The loops bench builds the receiver's analog chain from the top level's own line
 | Threshold Vgs over rppd | XMG2 gate (tx) | 91.9 deg | 92.4 deg | 92.0 deg |
 | LNA bias replica | XM5 gate (ib) | 146.7 deg | 149.1 deg | 142.3 deg |
 
-### 5.2 Block benches
+### 5.3 Block benches
 
 The block benches print the figures that carry no locked row. Each takes its bias from `dewrx_bias` and feeds its block as the receiver does, with the next stage as load. The squarer is driven through 100 ohm at the LNA's output level, the integrator through the extracted squarer (int_charge) or the squarer's 12.5 kohm output resistance (int_gm), and the preamp and comparator by the integrator itself. The table below gives them from `signoff sim signoff/dewrx.toml sq_gain int_charge int_gm pre_gain cmp_delay lna_q --corner tt,slow,fast` on revision 0382e67, with the squarer and integrator extracted.
 
@@ -158,7 +158,7 @@ The locked mismatch rows run at tt in CI with fixed seeds (decode with 10 sample
 | decode, 10 samples, CI | tt | 12 | 227.9 mV | 44.3 mV | 1.22 mV |
 | noinput, 20 samples, CI | tt | 12 | | 41.8 mV | 1.47 mV |
 
-In one sample at slow the first 1 after release held 93.9% of the settled 1, against the 95% that the coupling's budget allows. It was still decoded with 90 mV of margin.
+In one sample at slow the first 1 after release held 93.9% of the settled 1, below the 95% that the decode bench's first-1 figure aims at. Every sample still held its weakest 1 at 96.9 mV or more.
 
 The crossings that the corners leave out (ss at 1.32 V and 0 C, ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, and each extreme with the passives at the other extreme) ran once through `make crossings`, on revision 1296f09. Every bench ran and every row was met at every crossing except the threshold loop at ss with bcs passives, which had no gain. The threshold's reference device was changed for it (failures 31 and 32), and the loops bench at that crossing then gave 61.8 degrees at the least loop. The crossings were not repeated on later revisions. The table below gives the main figures of that run.
 
@@ -256,8 +256,8 @@ The sequencer (`rtl/dewrx_seq.sv`) is a synchronous machine with an asynchronous
 | Checks made | seq_bench | 1000 or more | 74746 |
 | Outputs unknown after reset | seq_reset (Icarus) | 0 | 0 |
 | Routing, DRC and antenna violations | seq_flow (stock OpenROAD flow) | 0 | 0 |
-| Worst setup or hold slack, slow Liberty (1.08 V, 125 C), 5% derate | seq_flow | 0 ns or more | FLOW_SLOW ns |
-| Worst setup or hold slack, fast Liberty (1.32 V, -40 C), 5% derate | seq_flow | 0 ns or more | FLOW_FAST ns |
+| Worst setup or hold slack, slow Liberty (1.08 V, 125 C), 5% derate | seq_flow | 0 ns or more | 0.312 ns |
+| Worst setup or hold slack, fast Liberty (1.32 V, -40 C), 5% derate | seq_flow | 0 ns or more | 0.126 ns |
 
 The self-checking bench compares win, dump, data, valid and ready with a cycle model written from the timing table, twice in every clock period, with seeded random strobes, power-down and comparator input. It asserts pd in every cycle of the symbol and while parked after a missing strobe, releases pd in each of the eight clock periods, sends early, back-to-back and missing strobes, and moves cmp 10 ps either side of the sample edge. It also checks that win and dump are never high together, that valid never precedes ready and that data changes only at a sample or through pd. The reset test starts with every input unknown and fails on any unknown output after pd is asserted, while pd is held and after its release.
 
