@@ -143,12 +143,9 @@ Cwpn   pre_n 0 8f
 Cwcmp  cmp   0 10f
 """
 
-# Symbol k starts at t0 + k * 40 ns: dump to 10 ns, release, window from 15 to
-# 20 ns (to 45 ns for a long window), dump again from 25 ns.
-TIMING = """.param t0 = 10n
-.func ramp(x) {{ min(max(x / 80p, 0), 1) }}
+# win and dump through kit buffers from the bench supply, as in the receiver
+WINDOW_DRIVE = """.func ramp(x) {{ min(max(x / 80p, 0), 1) }}
 .func box(t, a, b) {{ ramp(t - a) - ramp(t - b) }}
-.func start(k) {{ t0 + k * 40n }}
 .func bell(x) {{ exp(-2.7726 * x * x) }}
 Bwin_s  win_s  0 V = {{vdd}} * ({window})
 Bdump_s dump_s 0 V = {{vdd}} * (1 - ({release}))
@@ -157,6 +154,12 @@ Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
 Cwwin   win   0 20f
 Cwdump  dump  0 30f
 """
+
+# Symbol k starts at t0 + k * 40 ns: dump to 10 ns, release, window from 15 to
+# 20 ns (to 45 ns for a long window), dump again from 25 ns.
+TIMING = """.param t0 = 10n
+.func start(k) {{ t0 + k * 40n }}
+""" + WINDOW_DRIVE
 
 
 def timing(symbols, long_from=None):
@@ -329,17 +332,8 @@ let vpre = v(pre_p) - v(pre_n)
 
 def integrator_circuit(header, netlist, title, level, drive, window, release):
     """The integrator fed with drive from the squarer's output resistance, win and dump as given."""
-    return preamble(title, header, netlist, True) + BIAS + LNA_STANDIN + SQUARER_STANDIN + f"""
-.func ramp(x) {{ min(max(x / 80p, 0), 1) }}
-.func box(t, a, b) {{ ramp(t - a) - ramp(t - b) }}
-.func bell(x) {{ exp(-2.7726 * x * x) }}
-Bwin_s  win_s  0 V = {{vdd}} * ({window})
-Bdump_s dump_s 0 V = {{vdd}} * (1 - ({release}))
-Xwbuf   win   win_s  vbench 0 sg13g2_buf_2
-Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
-Cwwin   win   0 20f
-Cwdump  dump  0 30f
-Bsrc_p  src_p 0 V = {level} + ({drive}) / 2
+    return preamble(title, header, netlist, True) + BIAS + LNA_STANDIN + SQUARER_STANDIN + "\n" \
+        + WINDOW_DRIVE.format(window=window, release=release) + f"""Bsrc_p  src_p 0 V = {level} + ({drive}) / 2
 Bsrc_n  src_n 0 V = {level} - ({drive}) / 2
 Rsp     src_p sq_p {SQUARER_SOURCE}
 Rsn     src_n sq_n {SQUARER_SOURCE}
