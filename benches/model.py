@@ -1,20 +1,10 @@
 # ==============================================================================
 # model.py -- model parameters from block runs, and the chain to compare
 # ==============================================================================
-"""Model bench: block runs give the model's parameters at this corner.
+"""Each model parameter comes from its own short block run at this corner.
 
-Runs, each on the blocks as signoff gives them (drawn blocks extracted):
-
-    lna        AC gain and .noise at the squarer's input, squarer as load
-    squarer    squared-pulse area for two RF levels, integrator as load
-    integrator held output for five pulse areas at its pins and the leak
-    noise      .noise and kT/C nodes in the window state
-    decision   preamp gain and the comparator's trip points
-    offset     held and preamp outputs of mismatch draws, fixed seeds
-    chain      the receiver on transistors, one 0 and one 1 at 20 mV
-
-The model (model/dewrx_model.py) then predicts the held output of the 1, and
-the sensitivity of the die whose offset sits at 3 sigma.
+The drawn blocks are the extracted ones that signoff gives, and the chain run
+on transistors is the figure that the model is held to.
 """
 
 import cmath
