@@ -22,7 +22,15 @@ The whole receiver exists on transistors: the six blocks in `ip/`, the top level
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver's configuration and both core configurations end SIGNOFF PASS.
 
-`.ci/run` ran twice on clean clones beside the shared folder, with an empty HOME, on 8 cores, and passed both times. On revision dccdb02 it took 29 minutes 17 seconds of wall time and 148 minutes of CPU time. On revision 18e5e8f, which adds the datasheet and a change to cmp_delay.py that leaves its decks as they were, it took 32 minutes 57 seconds and 163 minutes, over the 30 minutes that CI aims at, with every figure equal to the first run's. The later revisions change documents and share the window drive's deck lines inside `benches/model.py`, after which the unit tests and `signoff sim signoff/dewrx.toml model --corner tt` were run again and gave the same figures. The receiver's configuration met its 22 binding rows, printed its two stretch rows (the noise figure met, the sensitivity missed at slow), compared its locked limits and the committed gate-level netlist with the one just built, and caught both of its planted faults: the squarer's outputs crossed into the integrator (model_agreement at 178.5%) and cmp sampled on the edge that closes the window (5671 mismatches in the sequencer bench). Both core configurations caught theirs, one half of the Gm pair drawn onto the other half's drain (LVS) and the threshold switch steered into the wrong output (the threshold row). The pdown bench, which carries the sequencer's 56 cells on transistors through a 2.25 us run, is the longest run at 14 CPU minutes.
+`.ci/run` ran three times on clean clones beside the shared folder, with an empty HOME, on 8 cores, and passed each time with the same figures. In each run the receiver's configuration met its 22 binding rows, printed its two stretch rows (the noise figure met, the sensitivity missed at slow), compared its locked limits and the committed gate-level netlist with the one just built, and caught both of its planted faults: the squarer's outputs crossed into the integrator (model_agreement at 178.5%) and cmp sampled on the edge that closes the window (5671 mismatches in the sequencer bench). Both core configurations caught theirs, one half of the Gm pair drawn onto the other half's drain (LVS) and the threshold switch steered into the wrong output (the threshold row). The table below gives the runs' times.
+
+| Revision | Change against the run before | Wall time | CPU time |
+|---|---|---|---|
+| dccdb02 | | 29 min 17 s | 148 min |
+| 18e5e8f | datasheet, and cmp_delay.py building its decks from the model bench's, which leaves them as they were | 32 min 57 s | 163 min |
+| 5fbe371 | the model bench's squarer and integrator decks sharing their window drive | 34 min 13 s | 173 min |
+
+The last two runs are over the 30 minutes that CI aims at. Their CPU time grew on the same decks, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
 
 `signoff/pending` holds one row, the sensitivity stretch row, which is printed and gates nothing: the model puts the input for a bit error rate of 1e-3 at 11.4 mV at slow against 10 mV (section 4.4).
 

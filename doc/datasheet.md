@@ -188,7 +188,7 @@ E_pulse = 0.753 ns is the area of the squared envelope of unit peak, G_int the i
 
 ### 7.2 Parameters
 
-The model bench (`benches/model.py`, bench `model`) simulates short block benches at the corner that signoff gives, on the same netlists as every other bench, and fits the parameters from them. The LNA's gain comes from an AC run into the squarer, the squarer's constant from its squared-pulse area at the RF levels of a 20 mV and a 10 mV input with the integrator as load, and the integrator's gain, compression, leak and V_TH from five squared pulses at its pins behind the squarer's 12.5 kohm output resistance, with the preamp and comparator as load. The preamp's gain and the comparator's trip points come from a slow triangle. The table below gives them from `make ber` on revision 0382e67.
+The model bench (`benches/model.py`, bench `model`) simulates short block benches at the corner that signoff gives, on the same netlists as every other bench, and fits the parameters from them. The LNA's gain comes from an AC run into the squarer, the squarer's constant from its squared-pulse area at the RF levels of a 20 mV and a 10 mV input with the integrator as load, and the integrator's gain, compression, leak and V_TH from five squared pulses at its pins behind the squarer's 12.5 kohm output resistance, with the preamp and comparator as load. The preamp's gain comes from an AC run, and the comparator's trip points from a slow triangle through the preamp. The table below gives them from `make ber` on revision 0382e67.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
@@ -288,6 +288,7 @@ The items below are not covered by this datasheet's figures, or only in part.
 - The sensitivity stretch row is missed at slow (11.4 mV against 10 mV).
 - No long spectrum or full linearity sweep was recorded. The integrator's linearity enters the model through its five-pulse sweep up to 350 mV of equivalent peak, and the LNA's through its small-signal gain alone.
 - The crossings of section 6 ran on an earlier revision and were not repeated after the changes of this one.
+- The model bench's decision run drives the preamp through 50 ohm and 0.1 pF a side in place of the integrator's held output. Its gain and trip points are static figures that the source hardly sets, and cmp_delay, fed by the integrator, gives trip points within 4% of the model's at tt and within 10% at slow (+/-1.93 against +/-1.86 mV, +/-2.17 against +/-2.00 mV).
 - The squarer's common-mode loop is measured in CI with dump high. The case with the couplings floating was run once outside CI, on an earlier revision.
 - The LNA's coils are lumped models with Q of 10, since the kit has no inductor model, and the LNA is not drawn. Only the squarer and integrator are drawn.
 - A programmable window is not offered. The outputs leak with a time constant of 10 to 27 ns during the window, which a longer window would need raised.
