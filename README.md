@@ -30,7 +30,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver'
 | 18e5e8f | datasheet, and cmp_delay.py building its decks from the model bench's, which leaves them as they were | 32 min 57 s | 163 min |
 | 5fbe371 | the model bench's squarer and integrator decks sharing their window drive | 34 min 13 s | 173 min |
 
-The last two runs are over the 30 minutes that CI aims at. Their CPU time grew on the same decks, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
+The last two runs are over the 30 minutes that CI aims at. Their CPU time grew on benches that gave the same figures, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
 
 `signoff/pending` holds one row, the sensitivity stretch row, which is printed and gates nothing: the model puts the input for a bit error rate of 1e-3 at 11.4 mV at slow against 10 mV (section 4.4).
 
