@@ -439,8 +439,9 @@ squarer pair's drain room at ff, which the crossings runs cover.
 
 The model bench, the sequencer's gate-level netlist in the pdown bench and
 the block benches fed by the integrator measured the cases below. None
-changes the architecture, so no further review was held. Each figure comes
-from the run named in the README.
+changes the architecture, so no further review was held. M1 comes from the
+pdown runs of design failure 38, and each other figure from the run named in
+the README.
 
 .. list-table::
    :header-rows: 1

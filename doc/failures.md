@@ -152,7 +152,7 @@ The model bench's first noise estimate found the clamp's low-pass above one at h
 
 ## 38 Power-down current over 1 uA with the gate-level sequencer
 
-With the flow's gate-level sequencer on transistors in the pdown bench, power-down current at the fast corner read 1.031 uA against 1 uA. Operating points of the macro in power-down, with a zero-volt source in each block's supply, put 0.36 uA in the logic, 0.20 uA in the integrator, 0.16 uA in the reference and the rest below 0.1 uA a block. Shrinking one device at a time showed 0.1 uA in the reference's four 4/1 um sinks of the p-type outputs, which keep the full supply across them while the pull-ups hold the block diodes at vdd. Each sink now has a 2/0.13 um NMOS in series, gated by pd_b, and the flow no longer buffers the sequencer's ports (64 cells to 56). The pdown bench reads 0.893 uA.
+With the flow's gate-level sequencer on transistors in the pdown bench, power-down current at the fast corner read 1.031 uA against 1 uA (`signoff sim signoff/dewrx.toml pdown --corner fast` on the tree committed as 767ea52). Operating points of the macro in power-down, with a zero-volt source in each block's supply, put 0.36 uA in the logic, 0.20 uA in the integrator, 0.16 uA in the reference and the rest below 0.1 uA a block. Shrinking one device at a time showed 0.1 uA in the reference's four 4/1 um sinks of the p-type outputs, which keep the full supply across them while the pull-ups hold the block diodes at vdd. Each sink now has a 2/0.13 um NMOS in series, gated by pd_b, and the flow no longer buffers the sequencer's ports (64 cells to 56). The pdown bench reads 0.893 uA in the CI runs of revisions dccdb02, 18e5e8f and 5fbe371.
 
 ## 39 Shorter clamp-level switch rejected for its layout
 
