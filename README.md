@@ -32,7 +32,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver'
 
 The last two runs are over the 30 minutes that CI aims at. Their CPU time grew on benches that gave the same figures, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
 
-`signoff/pending` holds one row, the sensitivity stretch row, which is printed and gates nothing: the model puts the input for a bit error rate of 1e-3 at 11.4 mV at slow against 10 mV (section 4.4).
+`signoff/pending` holds two rows. The sensitivity stretch row is printed and gates nothing: the model puts the input for a bit error rate of 1e-3 at 11.4 mV at slow against 10 mV (section 4.4). The model bench's decision and noise runs still drive the preamp and the squarer from stand-ins (50 ohm, and vdd in place of the LNA's load coils), while the block benches are fed as in the receiver.
 
 ## 2 Results
 
