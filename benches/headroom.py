@@ -45,6 +45,9 @@ EXEMPT = {
         "XMU4": "power-down pull-up", "XMU5": "power-down pull-up",
         "XMU6": "power-down pull-up", "XMU7": "power-down pull-up",
     },
+    "dewrx_lna": {
+        "XM6": "replica cascode, whose drain is the LNA's gate and lies inside its saturation voltage at ff",
+    },
     "dewrx_integrator": {
         "XMLP": "clamp-level supply switch, in triode when on",
         "XMC1": "clamp switch", "XMC2": "clamp switch",

@@ -1,11 +1,8 @@
 * ==============================================================================
 * dewrx_bias.spice -- constant-gm current reference with power-down
 * ==============================================================================
-* The PMOS cascode gate comes from the IR drop on XRP, so each main n-type
-* output device sits about 0.2 V (slow) to 0.4 V (fast) below vdd. At ss,
-* 1.08 V the n-type ports hold their current within 1.5% from 0.3 V to
-* vdd - 0.35 V. The short cascodes keep the loop's gate-node capacitance low
-* for the 40 ns wake-up.
+* The PMOS cascode gate of bn_int comes from the IR drop on XRP. The short
+* cascode keeps the loop's gate-node capacitance low for the 40 ns wake-up.
 
 .subckt dewrx_bias vdd vss pd pd_b ib_lna bp_sq bn_sq bp_int bn_int bp_pre bp_cmp
 
@@ -34,12 +31,12 @@ XMD1  gate_n pd     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; clamps NMOS
 XMD2  gate_p pd_b   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; clamps PMOS gates to vdd
 
 * n-type outputs
-XMO1  src1   gate_p vdd    vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 20 uA, matches XMP2
-XMC1  bn_sq  casc_p src1   src1 sg13_lv_pmos w=8u   l=0.13u ng=1   ; short for low gate load
+* bn_sq and ib_lna sit 0.8 to 0.9 V above vss, at the squarer's replica and
+* the LNA's gate, which leaves room for one saturated PMOS and no cascode.
+XMO1  bn_sq  gate_p vdd    vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 20 uA, matches XMP2
 XMO2  src2   gate_p vdd    vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 20 uA, matches XMP2
-XMC2  bn_int casc_p src2   src2 sg13_lv_pmos w=8u   l=0.13u ng=1   ; short for low gate load
-XMO3  src3   gate_p vdd    vdd  sg13_lv_pmos w=20u  l=0.5u  ng=10  ; 50 uA for the LNA replica
-XMC3  ib_lna casc_p src3   src3 sg13_lv_pmos w=20u  l=0.13u ng=2   ; short for low gate load
+XMC2  bn_int casc_p src2   src2 sg13_lv_pmos w=24u  l=0.13u ng=3   ; short for low gate load, wide for XMO2's room at ss
+XMO3  ib_lna gate_p vdd    vdd  sg13_lv_pmos w=20u  l=0.5u  ng=10  ; 50 uA for the LNA replica
 
 * p-type outputs
 * No cascodes here: each output sits one PMOS diode below vdd, so its drain

@@ -21,14 +21,14 @@
 * input devices and cascodes
 XM1   d_p    gate   rf_p   vss  sg13_lv_nmos w=48.75u l=0.13u ng=65  ; gm + gmb 22 mS at 3.1 mA
 XM2   d_n    gate   rf_n   vss  sg13_lv_nmos w=48.75u l=0.13u ng=65  ; gm + gmb 22 mS at 3.1 mA
-XM3   out_p  vdd    d_p    vss  sg13_lv_nmos w=48.75u l=0.13u ng=65  ; low impedance at d_p
-XM4   out_n  vdd    d_n    vss  sg13_lv_nmos w=48.75u l=0.13u ng=65  ; low impedance at d_n
+XM3   out_p  vdd    d_p    vss  sg13_lv_nmos w=58.5u  l=0.13u ng=65  ; 1.2 x XM1, lifts d_p for XM1's room at ss
+XM4   out_n  vdd    d_n    vss  sg13_lv_nmos w=58.5u  l=0.13u ng=65  ; 1.2 x XM2, lifts d_n for XM2's room at ss
 
 * gate bias replica, 1:65
 * XR1 is 65 times the input coil's 3 ohm, so the replica's source sits where
 * the input devices' sources sit. XRB empties the filter when ib stops.
 XM5   rep_d  ib     rep_s  vss  sg13_lv_nmos w=0.75u  l=0.13u ng=1   ; one finger of XM1
-XM6   ib     vdd    rep_d  vss  sg13_lv_nmos w=0.75u  l=0.13u ng=1   ; one finger of XM3
+XM6   ib     vdd    rep_d  vss  sg13_lv_nmos w=0.9u   l=0.13u ng=1   ; one finger of XM3
 XR1   rep_s  vss    vss         rppd         w=2u     l=1.24u b=0    ; 195 ohm
 XRB   ib     vss    vss         rppd         w=0.5u   l=385u  b=0    ; 196 kohm, 4 uA of ib
 XR2   ib     gate   vss         rppd         w=0.5u   l=10u   b=0    ; 5.2 kohm filter
