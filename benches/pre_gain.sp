@@ -81,14 +81,18 @@ ac lin 1 10meg 10meg
 let cin_ff = 1e15 * abs(imag(-i(vdp) / v(pin_p))) / (2 * pi * 10e6)
 echo "cin_ff = $&cin_ff"
 
-* gain at the ends of the integrator's reset range, 0.36 and 0.48 V
+* gain over the integrator's reset range, 0.36, 0.48 and 0.60 V
 let shift_lo = 0.36 - $park
 let shift_hi = 0.48 - $park
+let shift_top = 0.60 - $park
 let shift_lo_mv = 1000 * shift_lo
 let shift_hi_mv = 1000 * shift_hi
+let shift_top_mv = 1000 * shift_top
 echo "shift_lo_mv = $&shift_lo_mv"
 echo "shift_hi_mv = $&shift_hi_mv"
+echo "shift_top_mv = $&shift_top_mv"
 set shift_hi = "$&shift_hi"
+set shift_top = "$&shift_top"
 alterparam shift = $&shift_lo
 reset
 ac lin 1 1k 1k
@@ -99,6 +103,11 @@ reset
 ac lin 1 1k 1k
 let gain_hi_cm = mag(v(out_p) - v(out_n))
 echo "gain_hi_cm = $&gain_hi_cm"
+alterparam shift = $shift_top
+reset
+ac lin 1 1k 1k
+let gain_top_cm = mag(v(out_p) - v(out_n))
+echo "gain_top_cm = $&gain_top_cm"
 
 * supply current with the comparator decided either way; the larger is printed
 alterparam shift = 0

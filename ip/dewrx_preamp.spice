@@ -1,27 +1,39 @@
 * ==============================================================================
 * dewrx_preamp.spice -- PMOS-input preamplifier with rppd loads
 * ==============================================================================
-* The rppd loads meet at a centre tap that drives two NMOS common-mode sinks.
-* The sinks carry the DC current, so the gain is set by the rppd and the output
-* resistances and not by a DC drop, and the output common mode sits one NMOS
-* gate voltage above vss, low enough for the comparator's PMOS pair at ss.
-* Resistors taken straight to vss would need about 0.6 V of drop for a gain of
-* 10, more than the pair's drain can take with its gate at 0.2 V.
+* The rppd loads meet at a centre tap that sets the gates of the NMOS sinks, so
+* the sinks carry the DC current and the rppd set the gain. The pair runs in
+* weak inversion for the lowest Vsg at ss and 0 C, where the tail has about
+* 0.65 V left below vdd. Its wells sit 0.15 V (ss) to 0.26 V (ff) below the
+* tail, a forward bias that lowers Vsg by about 25 mV at ss and leaks under
+* 10 nA at ff and 70 C.
 
 .subckt dewrx_preamp vdd vss in_p in_n out_p out_n bp
 
 * bias
-XM1 bp    bp   vdd  vdd  sg13_lv_pmos w=8u   l=0.4u ng=2    ; bp diode, low vsg
-XM2 tail  bp   vdd  vdd  sg13_lv_pmos w=200u l=0.4u ng=50   ; 25 units, 500 uA tail
+XM1  bp    bp   vdd  vdd  sg13_lv_pmos w=32u  l=0.4u  ng=8    ; bp diode, low density for a low tail Vdsat
+XM2  tail  bp   vdd  vdd  sg13_lv_pmos w=160u l=0.4u  ng=40   ; 5 x the diode, 100 uA
+XM7  nd    bp   vdd  vdd  sg13_lv_pmos w=8u   l=0.4u  ng=2    ; 5 uA for the well and gate shifts
+XM8  nd    nd   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1
 
-* input pair, bulk on tail for headroom at ss
-XM3 out_n in_p tail tail sg13_lv_pmos w=24u  l=0.2u ng=6    ; short, the gate loads the integrator
-XM4 out_p in_n tail tail sg13_lv_pmos w=24u  l=0.2u ng=6    ; short, the gate loads the integrator
+* well bias
+XM9  nw    nd   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1
+XRB  tail  nw   vss  rppd w=0.5u l=60u b=0                    ; 0.15 to 0.26 V of forward bias
+
+* input pair
+XM3  out_n in_p tail nw   sg13_lv_pmos w=48u  l=0.13u ng=12   ; weak inversion, least Vsg for its gate area
+XM4  out_p in_n tail nw   sg13_lv_pmos w=48u  l=0.13u ng=12
+* The crossed MIM units cancel about 70% of the pair's gate-drain overlap,
+* whose Miller multiple was most of the capacitance on the held outputs.
+XC1  in_p  out_p cap_cmim w=3u l=3u
+XC2  in_n  out_n cap_cmim w=3u l=3u
 
 * loads
-XM5 out_p cm   vss  vss  sg13_lv_nmos w=50u  l=1u   ng=5    ; low vgs, long for ro and match
-XM6 out_n cm   vss  vss  sg13_lv_nmos w=50u  l=1u   ng=5    ; low vgs, long for ro and match
-XR1 out_p cm   vss  rppd w=0.5u l=35u b=0                   ; 18 kohm, narrow for low C
-XR2 out_n cm   vss  rppd w=0.5u l=35u b=0                   ; 18 kohm, narrow for low C
+XM10 cm    nd   vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1
+XR3  tap   cm   vss  rppd w=0.5u l=5u   b=0                   ; XM10's 5 uA holds the sink gates 40 mV below the outputs
+XM5  out_p cm   vss  vss  sg13_lv_nmos w=12u  l=1u    ng=2    ; long for ro
+XM6  out_n cm   vss  vss  sg13_lv_nmos w=12u  l=1u    ng=2
+XR1  out_p tap  vss  rppd w=0.5u l=40u b=0
+XR2  out_n tap  vss  rppd w=0.5u l=40u b=0
 
 .ends dewrx_preamp
