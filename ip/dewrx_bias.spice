@@ -35,7 +35,7 @@ XMD2  gate_p pd_b   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; clamps PMOS
 * the LNA's gate, which leaves room for one saturated PMOS and no cascode.
 XMO1  bn_sq  gate_p vdd    vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 20 uA, matches XMP2
 XMO2  src2   gate_p vdd    vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 20 uA, matches XMP2
-XMC2  bn_int casc_p src2   src2 sg13_lv_pmos w=24u  l=0.13u ng=3   ; short for low gate load, wide for XMO2's room at ss
+XMC2  bn_int casc_p src2   src2 sg13_lv_pmos w=12u  l=0.13u ng=2   ; short for low gate load, 1.5 x wide for XMO2's room at ss
 XMO3  ib_lna gate_p vdd    vdd  sg13_lv_pmos w=20u  l=0.5u  ng=10  ; 50 uA for the LNA replica
 
 * p-type outputs

@@ -6,11 +6,11 @@
 
 * bias
 XM1  bp   bp   vdd  vdd  sg13_lv_pmos w=32u   l=0.4u  ng=8   ; bp diode, low density for a low tail Vdsat
-XM2  tail bp   vdd  vdd  sg13_lv_pmos w=128u  l=0.4u  ng=32  ; 4 x the diode, 80 uA
+XM2  tail bp   vdd  vdd  sg13_lv_pmos w=64u   l=0.4u  ng=16  ; 2 x the diode, 40 uA, low Vsg of the pair for the tail's room at ss
 
 * decision stage, pair bulk on tail for headroom at ss
-XM3  x    in_p tail tail sg13_lv_pmos w=32u   l=0.13u ng=8   ; weak inversion, low Vsg above the preamp level
-XM4  y    in_n tail tail sg13_lv_pmos w=32u   l=0.13u ng=8
+XM3  x    in_p tail tail sg13_lv_pmos w=64u   l=0.13u ng=16  ; weak inversion, low Vsg above the preamp level
+XM4  y    in_n tail tail sg13_lv_pmos w=64u   l=0.13u ng=16
 XM5  x    x    vss  vss  sg13_lv_nmos w=4u    l=0.25u ng=2   ; wide diode keeps x below the pair's drain limit
 XM6  y    y    vss  vss  sg13_lv_nmos w=4u    l=0.25u ng=2
 XM7  x    y    vss  vss  sg13_lv_nmos w=6.4u  l=0.25u ng=2   ; 1.6 x diode sets hysteresis
