@@ -91,7 +91,7 @@ mismatch: rtl extract
 # the passives taken to the opposite extreme of the transistors through a copy
 # of the configuration whose res and cap settings are exchanged.
 CROSSINGS     := slow:vdd=1.32 slow:temp=70 fast:vdd=1.08 fast:temp=0
-CROSS_BENCHES := lna kick sq_gain int_charge pre_gain cmp_delay loops decode
+CROSS_BENCHES := lna kick sq_gain int_charge pre_gain cmp_delay loops headroom decode
 
 build/crossings/dewrx.toml: signoff/dewrx.toml signoff/dewrx.limits.toml
 	@mkdir -p $(dir $@)
@@ -137,10 +137,15 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the receiver's pdown bench alone
+# holds one core for most of its run; each log is printed whole afterwards.
 signoff: rtl extract seq-netlist
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "Pending list (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status
 
