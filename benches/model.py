@@ -7,7 +7,6 @@ The drawn blocks are the extracted ones that signoff gives, and the chain run
 on transistors is the figure that the model is held to.
 """
 
-import cmath
 import math
 import os
 import re
@@ -26,6 +25,11 @@ SQUARER_SOURCE = 12.5e3     # ohm per side, the squarer's load resistors
 OFFSET_SEEDS = range(101, 113)
 PULSE_PEAKS = [0.0, 0.05, 0.15, 0.25, 0.35]   # V, equivalent peaks at the pins
 NOISE_LOW = 1e6             # Hz, the clamp and auto-zero renew below this
+# The ripple bench holds the shift of a held 0 to this budget; benches share
+# no results, so the false-alarm figure takes the budget, not a measurement.
+RIPPLE_SHIFT = 5e-3         # V
+HELD_ZERO_TERMS = ("squarer_window", "clamp_sample", "squarer", "integrator",
+                   "ktc_sink", "ktc_gate", "ktc_out", "lna")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAILED = re.compile(r"^\s*(Error|Fatal)\b|error:|aborted|doAnalyses|interrupted|Timestep too small|"
                     r"no such command|Undefined parameter|Unable to open|meas\S*\s+\w+\s+\S+.*failed", re.M | re.I)
@@ -539,23 +543,15 @@ wrdata pin_noise.dat onoise_spectrum
     pins = read_table(folder / "pin_noise.dat", 1)
     if not (len(gm_freqs) == len(freqs) == len(total) == len(pins)):
         raise BenchError("the noise sweeps differ in length")
-    pin_part, own_part = [], []
-    for f, lp, g, row_total, row_pin in zip(freqs, low_pass, gm, total, pins):
-        from_pins = row_pin[1] ** 2 * abs(g) ** 2
-        pin_part.append(from_pins * abs(sampled_window(f, lp)) ** 2)
-        own_part.append(max(row_total[1] ** 2 - from_pins, 0.0) * abs(sampled_window(f, 0)) ** 2)
-    # one-sided current PSDs through their weights, A^2 s^2
-    charge_var = trapezoid(freqs, pin_part) + trapezoid(freqs, own_part)
-    return gm_pin, coupling, c_sg, gm_sink, c_g, charge_var
+    pin_psd = [row_pin[1] ** 2 * abs(g) ** 2 for g, row_pin in zip(gm, pins)]
+    own_psd = [max(row_total[1] ** 2 - from_pins, 0.0) for row_total, from_pins in zip(total, pin_psd)]
+    charges = dewrx_model.held_charge_terms(freqs, pin_psd, own_psd, low_pass)
+    return gm_pin, coupling, c_sg, gm_sink, c_g, charges
 
 
-def sampled_window(freq, low_pass, t_open=5e-9):
+def sampled_window(freq, low_pass):
     """H(f) in seconds: integration over the window less T times the stored sample."""
-    t = dewrx_model.T_WINDOW
-    omega = 2 * math.pi * freq
-    if omega == 0:
-        return t * (1 - low_pass)
-    return cmath.exp(1j * omega * t_open) * (cmath.exp(1j * omega * t) - 1) / (1j * omega) - t * low_pass
+    return dewrx_model.window_weight(freq, low_pass)
 
 
 def read_complex(path, count):
@@ -731,25 +727,24 @@ def measure(folder, header, netlist):
     levels = [lna_gain * INPUT, lna_gain * INPUT / 2]
     sq_cm, k0, kappa = squarer_figures(folder, header, netlist, levels)
     v_th, tau, gain, beta, park = integrator_figures(folder, header, netlist, sq_cm)
-    gm_pin, coupling, c_sg, gm_sink, c_g, charge_var = noise_figures(folder, header, netlist)
+    gm_pin, coupling, c_sg, gm_sink, c_g, charges = noise_figures(folder, header, netlist)
     pre_gain, hysteresis, _ = decision_figures(folder, header, netlist, park)
     offset_sigma = offset_figures(folder, header, netlist, sq_cm, park, pre_gain)
 
     # output capacitance from Gm over Gm/C
     c_out = gm_pin / gain
-    t = dewrx_model.T_WINDOW
-    sampled = 2 * (gm_sink * t / c_out) ** 2 * kt / c_sg \
-        + 2 * (gain * t / coupling) ** 2 * kt / c_g \
-        + 2 * kt / c_out
+    sampled = dewrx_model.sampled_terms(kt, c_out, gain, coupling, c_g, gm_sink, c_sg)
+    held_terms = {name: charge / c_out ** 2 for name, charge in charges.items()}
+    held_terms.update(sampled)
     parameters = dewrx_model.Parameters(
         corner=corner, lna_gain=lna_gain, lna_noise_psd=lna_psd, lna_noise_var=lna_var,
         squarer_k0=k0, squarer_kappa=kappa, integrator_gain=gain, integrator_beta=beta,
-        leak_tau=tau, v_th=v_th, baseband_noise_var=charge_var / c_out ** 2,
-        sampled_noise_var=sampled, offset_sigma=offset_sigma,
+        leak_tau=tau, v_th=v_th, baseband_noise_var=held_terms["squarer"] + held_terms["integrator"],
+        sampled_noise_var=sum(sampled.values()), offset_sigma=offset_sigma,
         hysteresis=hysteresis, temperature=temperature)
-    return parameters, {"c_out_ff": c_out * 1e15, "gm_pin_us": gm_pin * 1e6, "gm_sink_us": gm_sink * 1e6,
-                        "c_sg_ff": c_sg * 1e15, "c_g_ff": c_g * 1e15, "coupling": coupling,
-                        "pre_gain": pre_gain}
+    extra = {"c_out_ff": c_out * 1e15, "gm_pin_us": gm_pin * 1e6, "gm_sink_us": gm_sink * 1e6,
+             "c_sg_ff": c_sg * 1e15, "c_g_ff": c_g * 1e15, "coupling": coupling, "pre_gain": pre_gain}
+    return parameters, extra, held_terms
 
 
 def agreement_pct(model, transistors):
@@ -759,10 +754,26 @@ def agreement_pct(model, transistors):
     return 100 * abs(model - transistors) / abs(transistors)
 
 
-def report(p, held_zero, held_one, extra):
+def held_zero_lines(p, held_terms):
+    """The estimated noise of a held 0 and its terms, as printed lines."""
+    terms = dict(held_terms)
+    terms["lna"] = dewrx_model.noise_terms(p, 0.0)["lna_x_lna"]
+    lines = [f"noise_zero_{name}_mv = {math.sqrt(terms[name]) * 1e3:.4f}" for name in HELD_ZERO_TERMS]
+    together = terms["squarer"] + terms["integrator"] + terms["lna"] \
+        + terms["ktc_sink"] + terms["ktc_gate"] + terms["ktc_out"]
+    total = dewrx_model.noise_sigma(p, 0.0)
+    if not math.isclose(math.sqrt(together), total, rel_tol=1e-6):
+        raise BenchError(f"the held-0 terms give {math.sqrt(together) * 1e3:.4f} mV, the model {total * 1e3:.4f} mV")
+    return lines + [f"noise_zero_mv = {total * 1e3:.4f}"]
+
+
+def report(p, held_zero, held_one, extra, held_terms):
     model_one = dewrx_model.held_output(p, INPUT)
     agreement = agreement_pct(model_one, held_one)
     sensitivity = dewrx_model.sensitivity(p)
+    if not math.isfinite(sensitivity):
+        raise BenchError("the model reaches no bit error rate of 1e-3 below 200 mV, so it has no sensitivity")
+    false_alarm = dewrx_model.false_alarm_log10(p, RIPPLE_SHIFT)
     terms = dewrx_model.noise_terms(p, INPUT)
     lines = [
         f"lna_gain_db = {20 * math.log10(p.lna_gain):.3f}",
@@ -776,15 +787,21 @@ def report(p, held_zero, held_one, extra):
         f"hysteresis_mv = {p.hysteresis * 1e3:.3f}",
     ]
     lines += [f"{name} = {value:.4g}" for name, value in extra.items()]
+    lines += ["# noise figures are estimates from .noise and kT/C; devices are silent in transient"]
     lines += [f"noise_{name}_mv = {math.sqrt(value) * 1e3:.4f}" for name, value in terms.items()]
+    lines += [f"noise_rms_mv = {dewrx_model.noise_sigma(p, INPUT) * 1e3:.4f}"]
+    lines += held_zero_lines(p, held_terms)
     lines += [
-        f"noise_rms_mv = {dewrx_model.noise_sigma(p, INPUT) * 1e3:.4f}",
+        f"# false alarm: 3-sigma die, ripple shift of a held 0 taken at its {RIPPLE_SHIFT * 1e3:g} mV budget,"
+        " not measured here",
+        f"ripple_shift_mv = {RIPPLE_SHIFT * 1e3:.3f}",
+        f"false_alarm_log10 = {false_alarm:.3f}",
         f"chain_zero_mv = {held_zero * 1e3:.3f}",
         f"chain_one_mv = {held_one * 1e3:.3f}",
         f"model_zero_mv = {dewrx_model.held_output(p, 0.0) * 1e3:.3f}",
         f"model_one_mv = {model_one * 1e3:.3f}",
         f"agreement_pct = {agreement:.3f}",
-        f"sensitivity_mv = {sensitivity * 1e3:.3f}" if math.isfinite(sensitivity) else "sensitivity_mv = 1000",
+        f"sensitivity_mv = {sensitivity * 1e3:.3f}",
     ]
     return lines
 
@@ -794,10 +811,10 @@ def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        parameters, extra = measure(folder, header, netlist)
+        parameters, extra, held_terms = measure(folder, header, netlist)
         held_zero, held_one = chain_figures(folder, header, netlist)
         dewrx_model.save_parameters(parameters, folder / "parameters.json")
-        lines = report(parameters, held_zero, held_one, extra)
+        lines = report(parameters, held_zero, held_one, extra, held_terms)
     except (BenchError, dewrx_model.ModelError, KeyError, OSError, ValueError, ZeroDivisionError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

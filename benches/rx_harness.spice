@@ -4,7 +4,8 @@
 * The including deck sets rf_emf, pat_first, pat_copies, pd_release,
 * pd_assert, ripple_pp, ripple_phase and ripple_split, and includes a pattern
 * file and one view of the sequencer dewrx_seq. With the RTL view it also
-* defines the model dewrx_seq_cosim.
+* defines the model dewrx_seq_cosim. It may set ripple_stop, the time at which
+* the ripple fades out over 1 ns.
 
 .param sym_t0       = 2.5n
 .param sym_period   = 40n
@@ -22,9 +23,11 @@
 * ramp up from zero with pd high: the blocks start cold, and the logic simulator
 * sees pd rise, which it needs as an event to reset the sequencer.
 .param supply_ramp = 2n
+.param ripple_stop = 1
 Vdd_src vdd_s vdd_rip pwl(0 0 {supply_ramp} {vdd})
-Brip    vdd_rip 0 V = {ripple_pp} * (min(max(ripple_pos(time) / 1n, 0), 1)
-+                               - min(max((ripple_pos(time) - 12.5n) / 1n, 0), 1) - 0.5)
+Brip    vdd_rip 0 V = {ripple_pp} * (1 - min(max((time - ripple_stop) / 1n, 0), 1))
++                   * (min(max(ripple_pos(time) / 1n, 0), 1)
++                      - min(max((ripple_pos(time) - 12.5n) / 1n, 0), 1) - 0.5)
 Rdd     vdd_s vdd 0.5
 Vbench  vbench 0 pwl(0 0 {supply_ramp} {vdd})
 

@@ -20,6 +20,7 @@ SYMBOL_T0 = 2.5e-9
 SYMBOL_PERIOD = 40e-9
 DATA_DELAY = 2.5e-9
 HOLD_READ = 24.5e-9
+CLOSE_READ = 2e-9
 
 
 class MeasureError(Exception):
@@ -236,14 +237,15 @@ def held_margins(table, sent, copy=0):
     return (min(ones) if ones else None), (-max(zeros) if zeros else None)
 
 
-def settled_levels(table, sent):
+def settled_levels(table, sent, copy=None):
     """S, V_TH and the first 1's share of the settled 1.
 
     The settled levels are the means of the held 1s and 0s in the second half
-    of the last copy, where the DC restorer and the threshold have long
-    settled. V_TH is minus the settled 0, S the settled 1 plus V_TH.
+    of the given copy (the last by default), where the DC restorer and the
+    threshold have long settled. V_TH is minus the settled 0, S the settled 1
+    plus V_TH.
     """
-    last = sent.pattern_indices(sent.copies - 1)
+    last = sent.pattern_indices(sent.copies - 1 if copy is None else copy)
     later = list(last)[len(last) // 2:]
     held = held_outputs(table, later)
     ones = [held[i] for i in later if sent.bit(i) == 1]
@@ -257,6 +259,63 @@ def settled_levels(table, sent):
     first = next(i for i in sent.pattern_indices(0) if sent.bit(i) == 1)
     first_one = held_outputs(table, [first])[first]
     return one + threshold, threshold, 100 * first_one / one
+
+
+def window_close(table, index, vdd):
+    """Time at which win falls within symbol index."""
+    time = column(table, "time")
+    win = column(table, "xdut.win")
+    start = SYMBOL_T0 + index * SYMBOL_PERIOD
+    edges = [edge for edge in crossings(time, win, 0.5 * vdd, rising=False)
+             if start <= edge < start + SYMBOL_PERIOD]
+    if len(edges) != 1:
+        raise MeasureError(f"symbol {index} has {len(edges)} window closings, not one")
+    return edges[0]
+
+
+def held_after_close(table, indices, vdd):
+    """Integrator output (int_p - int_n) CLOSE_READ after each symbol's window closes."""
+    time = column(table, "time")
+    plus = column(table, "xdut.int_p")
+    minus = column(table, "xdut.int_n")
+    held = {}
+    for index in indices:
+        instant = window_close(table, index, vdd) + CLOSE_READ
+        held[index] = value_at(time, plus, instant) - value_at(time, minus, instant)
+    return held
+
+
+def zero_shifts(table, sent, reference, vdd):
+    """Shift of every held 0 in the other copies against the same position in the reference copy.
+
+    The result maps each symbol index to its held 0 less the reference's, in volts.
+    """
+    if not 0 <= reference < sent.copies:
+        raise MeasureError(f"reference copy {reference + 1} is not among the {sent.copies} sent")
+    positions = [k for k, bit in enumerate(sent.bits) if bit == 0]
+    if not positions:
+        raise MeasureError("the pattern holds no 0 to compare")
+    start = sent.first + reference * len(sent.bits)
+    base = held_after_close(table, [start + k for k in positions], vdd)
+    shifts = {}
+    for copy in range(sent.copies):
+        if copy == reference:
+            continue
+        first = sent.first + copy * len(sent.bits)
+        held = held_after_close(table, [first + k for k in positions], vdd)
+        for k in positions:
+            shifts[first + k] = held[first + k] - base[start + k]
+    if not shifts:
+        raise MeasureError("no copy besides the reference")
+    return shifts
+
+
+def largest_shift(shifts):
+    """Symbol index and shift of the largest shift in magnitude."""
+    if not shifts:
+        raise MeasureError("no shift to rank")
+    index = max(shifts, key=lambda key: abs(shifts[key]))
+    return index, shifts[index]
 
 
 def first_one_share(table, sent):
@@ -300,10 +359,16 @@ def in_run_folder(name):
 def command_decode(args):
     bits, fill = read_pattern(args.pattern)
     sent = Sent(bits, fill, args.first, args.copies)
+    reference = None if args.reference_copy is None else args.reference_copy - 1
+    if reference is not None and not 0 <= reference < args.copies:
+        raise MeasureError(f"reference copy {args.reference_copy} is not among the {args.copies} sent")
+    counted = [copy for copy in range(args.copies) if copy != reference]
+    if not counted:
+        raise MeasureError("every copy is the reference, so none is counted")
     table = read_table(in_run_folder(args.table))
     symbols = decoded_symbols(table, args.vdd)
-    scores = [count_correct(symbols, sent, copy) for copy in range(args.copies)]
-    seen = min(count_seen(symbols, sent, copy) for copy in range(args.copies))
+    scores = [count_correct(symbols, sent, copy) for copy in counted]
+    seen = min(count_seen(symbols, sent, copy) for copy in counted)
     if args.show:
         by_index = {symbol.index: symbol.data for symbol in symbols}
         for copy in range(args.copies):
@@ -322,8 +387,14 @@ def command_decode(args):
             print(f"one_margin{suffix}_mv = {one * 1e3:.2f}")
         if zero is not None:
             print(f"zero_margin{suffix}_mv = {zero * 1e3:.2f}")
+    if reference is not None:
+        print(f"reference_correct = {count_correct(symbols, sent, reference)}")
+        index, shift = largest_shift(zero_shifts(table, sent, reference, args.vdd))
+        print(f"zero_shift_symbol = {index}")
+        print(f"zero_shift_mv = {abs(shift) * 1e3:.2f}")
+        print(f"zero_shift_signed_mv = {shift * 1e3:.2f}")
     if args.levels:
-        signal, threshold, share = settled_levels(table, sent)
+        signal, threshold, share = settled_levels(table, sent, counted[-1])
         print(f"s_mv = {signal * 1e3:.2f}")
         print(f"vth_mv = {threshold * 1e3:.2f}")
         print(f"first_one_pct = {share:.2f}")
@@ -368,6 +439,8 @@ def main(argv=None):
     decode.add_argument("--table", default="decode.dat")
     decode.add_argument("--first", type=int, required=True, help="symbol index of the pattern's start")
     decode.add_argument("--copies", type=int, default=1, help="copies of the pattern sent back to back")
+    decode.add_argument("--reference-copy", type=int,
+                        help="copy (from 1) sent without ripple; the held 0s of the others are compared with it")
     decode.add_argument("--figure", default="correct")
     decode.add_argument("--power", action="store_true")
     decode.add_argument("--levels", action="store_true", help="print S, V_TH and the first 1's share")

@@ -32,6 +32,7 @@ hysteresis against each symbol, and the offset of one die.
 """
 
 import argparse
+import cmath
 import json
 import math
 import sys
@@ -41,6 +42,7 @@ from pathlib import Path
 E_PULSE = 0.753e-9      # s, squared 1 ns FWHM Gaussian envelope of unit peak
 T_WINDOW = 5e-9         # s
 T_DECAY = 3.5e-9        # s, pulse peak to window close
+T_OPEN = 5e-9           # s, dump release to window open
 BOLTZMANN = 1.380649e-23
 
 
@@ -156,6 +158,61 @@ def noise_sigma(p, v_in):
     return math.sqrt(sum(noise_terms(p, v_in).values()))
 
 
+def window_weight(freq, low_pass, t_open=T_OPEN):
+    """H(f) in seconds: integration over the window less T times the stored sample.
+
+    The clamp lets go t_open before the window opens, and low_pass is its
+    transfer from the pins to the stored level at freq.
+    """
+    omega = 2 * math.pi * freq
+    if omega == 0:
+        return T_WINDOW * (1 - low_pass)
+    window = cmath.exp(1j * omega * t_open) * (cmath.exp(1j * omega * T_WINDOW) - 1) / (1j * omega)
+    return window - T_WINDOW * low_pass
+
+
+def held_charge_terms(freqs, pin_psd, own_psd, low_pass):
+    """Charge variances (A^2 s^2) on the outputs from one-sided current PSDs.
+
+    pin_psd is the pins' noise through the pair, own_psd the integrator's own
+    devices. Returns the pins' noise through the window alone, its stored
+    sample alone, the two together, and the integrator's own noise.
+    """
+    if not len(freqs) == len(pin_psd) == len(own_psd) == len(low_pass) or len(freqs) < 2:
+        raise ModelError("the noise spectra differ in length or hold no sweep")
+    if any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
+        raise ModelError("the noise sweep does not rise in frequency")
+    window, stored, pins, own = [], [], [], []
+    for freq, pin, device, lp in zip(freqs, pin_psd, own_psd, low_pass):
+        open_only = window_weight(freq, 0.0)
+        window.append(pin * abs(open_only) ** 2)
+        stored.append(pin * (T_WINDOW * abs(lp)) ** 2)
+        pins.append(pin * abs(window_weight(freq, lp)) ** 2)
+        own.append(device * abs(open_only) ** 2)
+
+    def integral(values):
+        return sum(0.5 * (values[k] + values[k - 1]) * (freqs[k] - freqs[k - 1]) for k in range(1, len(freqs)))
+
+    return {"squarer_window": integral(window), "clamp_sample": integral(stored),
+            "squarer": integral(pins), "integrator": integral(own)}
+
+
+def sampled_terms(kt, c_out, gain, coupling, c_gate, gm_sink, c_sink):
+    """kT/C variances (V^2) at the output held from dump release, by node.
+
+    Each pair of nodes is differential, so every term counts twice. The sink
+    gates' error is integrated as a current through the window, the pair
+    gates' through the integrator's gain referred to the gates.
+    """
+    for name, value in (("c_out", c_out), ("gain", gain), ("coupling", coupling), ("c_gate", c_gate),
+                        ("c_sink", c_sink), ("kt", kt)):
+        if not value > 0:
+            raise ModelError(f"{name} must be positive for the kT/C terms")
+    return {"ktc_sink": 2 * (gm_sink * T_WINDOW / c_out) ** 2 * kt / c_sink,
+            "ktc_gate": 2 * (gain * T_WINDOW / coupling) ** 2 * kt / c_gate,
+            "ktc_out": 2 * kt / c_out}
+
+
 # ------------------------------------------------------------------------------
 # Decision
 # ------------------------------------------------------------------------------
@@ -177,6 +234,28 @@ def error_rates(p, v_in, offset=0.0):
     miss = q_function((mean_one - p.hysteresis) / sigma_one) if sigma_one > 0 else float(mean_one <= p.hysteresis)
     false = q_function((-mean_zero - p.hysteresis) / sigma_zero) if sigma_zero > 0 else float(-mean_zero <= p.hysteresis)
     return miss, false
+
+
+def log10_q(x):
+    """log10 of the unit normal's tail beyond x, past where erfc underflows."""
+    if x < 30:
+        return math.log10(q_function(x))
+    return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log1p(-1 / (x * x))) / math.log(10)
+
+
+def false_alarm_log10(p, shift, sigmas=3.0):
+    """log10 P(0 read as 1) for the die at sigmas of offset, the sign that lifts the 0.
+
+    shift is the supply ripple's shift of the held 0, taken toward the
+    decision level; the hysteresis counts against the 0, as after a 1.
+    """
+    if shift < 0 or sigmas < 0:
+        raise ModelError("the ripple shift and the offset sigmas are magnitudes")
+    sigma_zero = noise_sigma(p, 0.0)
+    if sigma_zero <= 0:
+        raise ModelError("a held 0 without noise has no false-alarm rate")
+    mean_zero = held_output(p, 0.0, sigmas * p.offset_sigma) + shift
+    return log10_q((-mean_zero - p.hysteresis) / sigma_zero)
 
 
 def bit_error_rate(p, v_in, offset=0.0):

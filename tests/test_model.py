@@ -234,3 +234,85 @@ def test_mismatch_header_needs_every_section(tmp_path):
 def test_hold_nodes_needs_the_integrator():
     with pytest.raises(bench.BenchError):
         bench.hold_nodes(".subckt other a b\n.ends\n", {})
+
+
+# ------------------------------------------------------------------------------
+# Held 0: noise terms and false alarm
+# ------------------------------------------------------------------------------
+FINE = [10 ** (3 + 9 * k / 40000) for k in range(40001)]
+
+
+def test_white_noise_through_the_window_alone():
+    # one-sided Parseval: the integral of |W|^2 over f >= 0 is T / 2
+    terms = dewrx_model.held_charge_terms(FINE, [1e-24] * len(FINE), [2e-24] * len(FINE), [0.0] * len(FINE))
+    t = dewrx_model.T_WINDOW
+    assert terms["squarer_window"] == pytest.approx(1e-24 * t / 2, rel=1e-2)
+    assert terms["squarer"] == pytest.approx(terms["squarer_window"], rel=1e-9)
+    assert terms["integrator"] == pytest.approx(2e-24 * t / 2, rel=1e-2)
+    assert terms["clamp_sample"] == 0
+
+
+def test_stored_sample_of_a_one_pole_clamp():
+    # T^2 / (1 + (w tau)^2) integrates to T^2 / (4 tau)
+    tau = 5e-9
+    low_pass = [1 / (1 + 2j * math.pi * f * tau) for f in FINE]
+    terms = dewrx_model.held_charge_terms(FINE, [1e-24] * len(FINE), [0.0] * len(FINE), low_pass)
+    t = dewrx_model.T_WINDOW
+    assert terms["clamp_sample"] == pytest.approx(1e-24 * t ** 2 / (4 * tau), rel=1e-2)
+    # white noise in the window is independent of the sample taken before it
+    assert terms["squarer"] == pytest.approx(terms["squarer_window"] + terms["clamp_sample"], rel=1e-2)
+
+
+def test_held_charge_terms_need_whole_sweeps():
+    with pytest.raises(dewrx_model.ModelError):
+        dewrx_model.held_charge_terms([1e6, 2e6], [1e-24], [0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(dewrx_model.ModelError):
+        dewrx_model.held_charge_terms([2e6, 1e6], [1e-24] * 2, [0.0] * 2, [0.0] * 2)
+
+
+def test_sampled_terms_by_hand():
+    terms = dewrx_model.sampled_terms(kt=4e-21, c_out=500e-15, gain=1e9, coupling=0.5, c_gate=1e-12,
+                                      gm_sink=2e-3, c_sink=2e-12)
+    assert terms["ktc_sink"] == pytest.approx(2 * 20 ** 2 * 2e-9)
+    assert terms["ktc_gate"] == pytest.approx(2 * 10 ** 2 * 4e-9)
+    assert terms["ktc_out"] == pytest.approx(1.6e-8)
+    with pytest.raises(dewrx_model.ModelError):
+        dewrx_model.sampled_terms(4e-21, 0.0, 1e9, 0.5, 1e-12, 2e-3, 2e-12)
+
+
+def test_false_alarm_known_answer():
+    # 38 mV threshold less 3 x 2 mV offset, 3 mV hysteresis and 5 mV shift is 24 mV, six 4 mV sigmas
+    die = replace(NOISELESS, v_th=0.038, offset_sigma=0.002, hysteresis=0.003, baseband_noise_var=16e-6)
+    assert dewrx_model.false_alarm_log10(die, 0.005) == pytest.approx(math.log10(9.8659e-10), abs=2e-4)
+    assert dewrx_model.false_alarm_log10(die, 0.0) == pytest.approx(math.log10(dewrx_model.q_function(7.25)))
+    with pytest.raises(dewrx_model.ModelError):
+        dewrx_model.false_alarm_log10(die, -0.005)
+    with pytest.raises(dewrx_model.ModelError):
+        dewrx_model.false_alarm_log10(NOISELESS, 0.005)
+
+
+def test_log10_q_joins_its_tail():
+    assert dewrx_model.log10_q(6.0) == pytest.approx(math.log10(9.8659e-10), abs=2e-4)
+    assert dewrx_model.log10_q(30.0) == pytest.approx(math.log10(dewrx_model.q_function(30.0)), abs=1e-3)
+    # Q(40) is 3.6559e-350
+    assert dewrx_model.log10_q(40.0) == pytest.approx(-349.437, abs=2e-3)
+
+
+HELD_TERMS = {"squarer_window": 9e-6, "clamp_sample": 4e-6, "squarer": 16e-6, "integrator": 1e-6,
+              "ktc_sink": 4e-6, "ktc_gate": 0.0, "ktc_out": 0.0}
+
+
+def test_held_zero_lines_add_up():
+    die = replace(NOISELESS, baseband_noise_var=17e-6, sampled_noise_var=4e-6)
+    lines = dict(line.split(" = ") for line in bench.held_zero_lines(die, HELD_TERMS))
+    assert float(lines["noise_zero_mv"]) == pytest.approx(math.sqrt(21), rel=1e-4)
+    assert float(lines["noise_zero_squarer_window_mv"]) == pytest.approx(3.0, rel=1e-4)
+    assert float(lines["noise_zero_ktc_sink_mv"]) == pytest.approx(2.0, rel=1e-4)
+    with pytest.raises(bench.BenchError):
+        bench.held_zero_lines(replace(die, sampled_noise_var=1e-6), HELD_TERMS)
+
+
+def test_unreached_sensitivity_fails_rather_than_printing():
+    blind = replace(NOISELESS, v_th=100.0, baseband_noise_var=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.report(blind, -0.04, 0.26, {}, HELD_TERMS)

@@ -347,3 +347,132 @@ def test_wake_lost_last_one_gives_zero_share(tmp_path, capsys):
     burst = {3: 1, 4: 0, 5: 1, 6: 0}
     code, figures = wake(tmp_path, capsys, [("a", burst, 6.25, 3, "burst_one.spice")])
     assert float(figures["first_one_pct"]) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Shift of a held 0 against a copy without ripple
+# ------------------------------------------------------------------------------
+CLOSE = 20.5e-9
+
+
+def windowed(levels, copies=3, drift=0.0, stop=None):
+    """Symbol j opens its window at 15 ns and closes it at CLOSE, ramping to levels[j].
+
+    After the close the output moves by drift (V/s) until dump at 25 ns.
+    Symbols not in levels hold the pattern's 1 (+0.2 V) or 0 (-0.04 V).
+    """
+    sent = rxmeasure.Sent(PATTERN, 0, 4, copies)
+    stop = stop or rxmeasure.SYMBOL_T0 + (4 + 12 * copies) * rxmeasure.SYMBOL_PERIOD
+    rows = []
+    for n in range(int(round(stop / STEP)) + 1):
+        t = n * STEP
+        index = int((t - rxmeasure.SYMBOL_T0) // rxmeasure.SYMBOL_PERIOD)
+        local = t - rxmeasure.SYMBOL_T0 - index * rxmeasure.SYMBOL_PERIOD
+        level = levels.get(index, 0.2 if sent.bit(index) else -0.04)
+        win = VDD if 15e-9 <= local < CLOSE else 0.0
+        if 15e-9 <= local < CLOSE:
+            output = level * (local - 15e-9) / (CLOSE - 15e-9)
+        elif CLOSE <= local < 25e-9:
+            output = level + drift * (local - CLOSE)
+        else:
+            output = 0.0
+        rows.append((t, 0.0, 0.0, VDD, -5e-3, 0.3 + output / 2, 0.3 - output / 2, win))
+    return rows
+
+
+def write_windowed(path, rows, names="time v(valid) v(data) v(vdd) i(vdd_src) v(xdut.int_p) v(xdut.int_n) v(xdut.win)"):
+    lines = [names] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def shift_of(tmp_path, capsys, levels, *extra, **kw):
+    write_windowed(tmp_path / "ripple.dat", windowed(levels, **kw))
+    code = rxmeasure.main(["decode", "--pattern", str(CASES / "pattern12.spice"), "--table",
+                           str(tmp_path / "ripple.dat"), "--first", "4", "--copies", "3", *extra])
+    out = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def zero_index(copy, nth=0):
+    return 4 + 12 * copy + [k for k, bit in enumerate(PATTERN) if bit == 0][nth]
+
+
+def test_zero_shift_known_answer(tmp_path, capsys):
+    # first 0 of copy 1 lifted by 4 mV toward the threshold, one of copy 2 lowered by 2 mV
+    levels = {zero_index(0): -0.036, zero_index(1, 2): -0.042}
+    code, figures = shift_of(tmp_path, capsys, levels, "--reference-copy", "3")
+    assert code == 0
+    assert float(figures["zero_shift_mv"]) == pytest.approx(4.0, abs=0.01)
+    assert float(figures["zero_shift_signed_mv"]) == pytest.approx(4.0, abs=0.01)
+    assert int(figures["zero_shift_symbol"]) == zero_index(0)
+
+
+def test_zero_shift_is_against_the_reference_copy(tmp_path, capsys):
+    # the same 0 moved in the reference copy: the others read as shifted the other way
+    code, figures = shift_of(tmp_path, capsys, {zero_index(2, 1): -0.045}, "--reference-copy", "3")
+    assert code == 0
+    assert float(figures["zero_shift_signed_mv"]) == pytest.approx(5.0, abs=0.01)
+    assert int(figures["zero_shift_symbol"]) in (zero_index(0, 1), zero_index(1, 1))
+
+
+@pytest.mark.parametrize("first, second", [(-0.003, 0.006), (0.006, -0.003), (0.003, 0.005), (0.005, 0.003)])
+def test_zero_shift_takes_the_largest_either_order(tmp_path, capsys, first, second):
+    levels = {zero_index(0, 3): -0.04 + first, zero_index(1, 4): -0.04 + second}
+    code, figures = shift_of(tmp_path, capsys, levels, "--reference-copy", "3")
+    largest = max((first, second), key=abs)
+    assert code == 0
+    assert float(figures["zero_shift_mv"]) == pytest.approx(abs(largest) * 1e3, abs=0.01)
+    assert float(figures["zero_shift_signed_mv"]) == pytest.approx(largest * 1e3, abs=0.01)
+
+
+def test_zero_shift_reads_two_ns_after_the_falling_edge(tmp_path):
+    # 1 mV/ns of drift after the close: read at the close plus 2 ns gives 2 mV more
+    path = write_windowed(tmp_path / "ripple.dat", windowed({}, copies=1, drift=1e6))
+    table = rxmeasure.read_table(path)
+    index = zero_index(0)
+    held = rxmeasure.held_after_close(table, [index], VDD)[index]
+    assert held == pytest.approx(-0.040 + 0.002, abs=1e-4)
+    assert rxmeasure.window_close(table, index, VDD) == pytest.approx(
+        rxmeasure.SYMBOL_T0 + index * rxmeasure.SYMBOL_PERIOD + CLOSE, abs=STEP)
+
+
+def test_reference_copy_is_not_counted_as_correct(tmp_path, capsys):
+    code, figures = shift_of(tmp_path, capsys, {}, "--reference-copy", "3")
+    assert code == 0
+    assert "reference_correct" in figures and "correct" in figures
+
+
+@pytest.mark.parametrize("reference", ["0", "4"])
+def test_reference_copy_outside_the_run_fails(tmp_path, capsys, reference):
+    code, figures = shift_of(tmp_path, capsys, {}, "--reference-copy", reference)
+    assert code != 0 and "zero_shift_mv" not in figures
+
+
+def test_zero_shift_without_the_window_fails(tmp_path, capsys):
+    rows = [row[:7] for row in windowed({})]
+    write_windowed(tmp_path / "ripple.dat", rows,
+                   "time v(valid) v(data) v(vdd) i(vdd_src) v(xdut.int_p) v(xdut.int_n)")
+    code = rxmeasure.main(["decode", "--pattern", str(CASES / "pattern12.spice"), "--table",
+                           str(tmp_path / "ripple.dat"), "--first", "4", "--copies", "3", "--reference-copy", "3"])
+    assert code != 0
+    assert "zero_shift_mv" not in capsys.readouterr().out
+
+
+def test_zero_shift_with_a_stuck_window_fails(tmp_path):
+    rows = [(*row[:7], VDD) for row in windowed({})]
+    table = rxmeasure.read_table(write_windowed(tmp_path / "ripple.dat", rows))
+    sent = rxmeasure.Sent(PATTERN, 0, 4, 3)
+    with pytest.raises(rxmeasure.MeasureError):
+        rxmeasure.zero_shifts(table, sent, 2, VDD)
+
+
+def test_zero_shift_with_a_garbled_table_fails(tmp_path, capsys):
+    path = write_windowed(tmp_path / "ripple.dat", windowed({}))
+    text = path.read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    code = rxmeasure.main(["decode", "--pattern", str(CASES / "pattern12.spice"), "--table", str(path),
+                           "--first", "4", "--copies", "3", "--reference-copy", "3"])
+    assert code != 0
+    assert "zero_shift_mv" not in capsys.readouterr().out
