@@ -269,14 +269,34 @@ def worst_offset(p, v_in, sigmas=3.0):
                key=lambda offset: -bit_error_rate(p, v_in, offset))
 
 
+def rising_limit(p, low=0.1e-3, high=200e-3, steps=400):
+    """Highest input up to high at which the signal still rises with the input.
+
+    The squarer's curvature and the integrator's compression are fitted near
+    the compared input, and past the signal's peak the fitted law turns over,
+    so inputs above this limit lie outside the model.
+    """
+    ratio = (high / low) ** (1 / steps)
+    previous, v_in = signal(p, low), low
+    for _ in range(steps):
+        following = v_in * ratio
+        value = signal(p, following)
+        if value <= previous:
+            return v_in
+        previous, v_in = value, following
+    return high
+
+
 def sensitivity(p, target=1e-3, sigmas=3.0, low=0.1e-3, high=200e-3):
     """Least input peak whose rate is at most target for the die at sigmas.
 
-    Returns math.inf where even the highest input misses the target.
+    The search stays below rising_limit. Returns math.inf where even the
+    highest input searched misses the target.
     """
     def rate(v_in):
         return bit_error_rate(p, v_in, worst_offset(p, v_in, sigmas))
 
+    high = rising_limit(p, low, high)
     if rate(high) > target:
         return math.inf
     if rate(low) <= target:

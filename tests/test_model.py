@@ -316,3 +316,20 @@ def test_unreached_sensitivity_fails_rather_than_printing():
     blind = replace(NOISELESS, v_th=100.0, baseband_noise_var=1e-6)
     with pytest.raises(bench.BenchError):
         bench.report(blind, -0.04, 0.26, {}, HELD_TERMS)
+
+
+# ------------------------------------------------------------------------------
+# Range of the fitted law
+# ------------------------------------------------------------------------------
+def test_rising_limit_stops_where_the_fitted_squarer_turns_over():
+    # K = K0 (1 - 25 a^2) with a = 5 v_in: the signal K a^2 peaks at a^2 = 1/50, v_in = 28.3 mV
+    curved = replace(NOISELESS, squarer_kappa=-25.0)
+    assert dewrx_model.rising_limit(curved) == pytest.approx(0.0283, rel=0.03)
+    assert dewrx_model.rising_limit(NOISELESS) == pytest.approx(0.200)
+
+
+def test_sensitivity_is_found_below_a_turned_over_law():
+    curved = replace(NOISELESS, squarer_kappa=-25.0, baseband_noise_var=(2e-3) ** 2)
+    found = dewrx_model.sensitivity(curved)
+    assert math.isfinite(found)
+    assert found < dewrx_model.rising_limit(curved)
