@@ -4,7 +4,7 @@ int_charge -- integrator signal, threshold charge and leak
 * ==============================================================================
 * The squarer is driven at the LNA's output level for a 20 mV pulse (100 mV
 * differential peak) and loads the integrator as in the receiver, and the
-* preamp and comparator load its outputs. Bits: 0 1 0 1 1 1 0 0 1 0 0.
+* preamp and comparator load its outputs. Bits: 0 1 0 1 1 1 0 0.
 
 .param rf_peak  = 100m
 .param t0       = 10n
@@ -44,21 +44,45 @@ Cwln   lna_n 0 15f
 * ------------------------------------------------------------------------------
 * Window and dump
 * ------------------------------------------------------------------------------
-* Symbols 0 to 7 follow the sequencer. Symbols 8 (a 1) and 10 (a 0) keep
-* their windows open for 50 ns. Their difference removes the threshold ramp,
-* and its decay after the pulse gives the leak.
+* Symbols 0 to 7 follow the sequencer.
 .func ramp(x) { min(max(x / 80p, 0), 1) }
 .func box(t, a, b) { ramp(t - a) - ramp(t - b) }
 .func window(t) { box(t, 25n, 30n) + box(t, 65n, 70n) + box(t, 105n, 110n) + box(t, 145n, 150n)
-+ + box(t, 185n, 190n) + box(t, 225n, 230n) + box(t, 265n, 270n) + box(t, 305n, 310n) + box(t, 345n, 395n)
-+ + box(t, 425n, 475n) }
++ + box(t, 185n, 190n) + box(t, 225n, 230n) + box(t, 265n, 270n) + box(t, 305n, 310n) }
 .func release(t) { box(t, 20n, 35n) + box(t, 60n, 75n) + box(t, 100n, 115n) + box(t, 140n, 155n)
-+ + box(t, 180n, 195n) + box(t, 220n, 235n) + box(t, 260n, 275n) + box(t, 300n, 315n) + box(t, 340n, 400n)
-+ + box(t, 420n, 480n) }
-Bwin_s  win_s  0 V = {vdd} * window(time)
-Bdump_s dump_s 0 V = {vdd} * (1 - release(time))
++ + box(t, 180n, 195n) + box(t, 220n, 235n) + box(t, 260n, 275n) + box(t, 300n, 315n) }
+Bwin_s  win_s  0 V = {vdd} * max(window(time), ac_hold)
+Bdump_s dump_s 0 V = {vdd} * (1 - release(time)) * (1 - ac_hold)
 Xwbuf   win   win_s  vbench 0 sg13g2_buf_2
 Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Output resistance probe
+* ------------------------------------------------------------------------------
+* For the small-signal run the window is held open, and the outputs and the
+* sink gates are held at their levels in reset through 1e9 H, which is
+* open from 1 kHz up. The series resistors are 1 Tohm in the transients, so
+* the chokes carry nothing. The sink gates float in that state and would
+* leave the operating point undefined.
+.param ac_hold  = 0
+.param held_p   = 0.5
+.param held_n   = 0.5
+.param held_g1  = 0.3
+.param held_g2  = 0.3
+Lhp    int_p    hp_l   1e9
+Lhn    int_n    hn_l   1e9
+Lhg1   xint.sg1 hg1_l  1e9
+Lhg2   xint.sg2 hg2_l  1e9
+Rhp    hp_l     hp_v   {1 + (1 - ac_hold) * 1e12}
+Rhn    hn_l     hn_v   {1 + (1 - ac_hold) * 1e12}
+Rhg1   hg1_l    hg1_v  {1 + (1 - ac_hold) * 1e12}
+Rhg2   hg2_l    hg2_v  {1 + (1 - ac_hold) * 1e12}
+Vhp    hp_v     0      {held_p}
+Vhn    hn_v     0      {held_n}
+Vhg1   hg1_v    0      {held_g1}
+Vhg2   hg2_v    0      {held_g2}
+Iacp   0      int_p dc 0 ac 0.5
+Iacn   0      int_n dc 0 ac 0.5 180
 
 * ------------------------------------------------------------------------------
 * Chain
@@ -88,8 +112,8 @@ Xpre   vdd 0 int_p int_n pre_p pre_n bp_pre dewrx_preamp
 Xcmp   vdd 0 pre_p pre_n cmp bp_cmp dewrx_comparator
 
 .control
-save v(int_p) v(int_n) v(xint.park) v(xint.vcl)
-tran 5p 485n 0 10p
+save v(int_p) v(int_n) v(xint.park) v(xint.vcl) v(xint.sg1) v(xint.sg2)
+tran 5p 325n 0 10p
 let vout = v(int_p) - v(int_n)
 let vcm = (v(int_p) + v(int_n)) / 2
 
@@ -109,27 +133,27 @@ while k < 8
   let k = k + 1
 end
 
-* leak
-* Two points 10 and 40 ns after the pulse peak of symbol 8, once the
-* squarer's tail has gone, less the same points of symbol 10. The 0's ramp
-* and drift cancel, and the pulse's share decays over the 30 ns between.
-let leak = vector(2)
-let k = 0
-while k < 2
-  let ts = 356.5n + k * 30n
-  let tz = 436.5n + k * 30n
-  let leak[k] = -999
-  meas tran vk find vout at=$&ts
-  meas tran vz find vout at=$&tz
-  if vk > -990 & vz > -990
-    let leak[k] = vk - vz
-  else
-    let ok = 0
-  end
-  let k = k + 1
-end
-
 meas tran cm_end find vcm at=294.5n
+let held_p_v = -1
+let held_n_v = -1
+let held_g1_v = -1
+let held_g2_v = -1
+meas tran held_p_v find v(int_p) at=294.5n
+meas tran held_n_v find v(int_n) at=294.5n
+if held_p_v <= 0 | held_n_v <= 0
+  echo "int_charge: the reset level of an output is missing"
+  quit 1
+end
+set held_p = "$&held_p_v"
+set held_n = "$&held_n_v"
+meas tran held_g1_v find v(xint.sg1) at=294.5n
+meas tran held_g2_v find v(xint.sg2) at=294.5n
+if held_g1_v <= 0 | held_g2_v <= 0
+  echo "int_charge: a sink gate level is missing"
+  quit 1
+end
+set held_g1 = "$&held_g1_v"
+set held_g2 = "$&held_g2_v"
 meas tran park_v avg v(xint.park) from=280n to=290n
 meas tran vcl_v avg v(xint.vcl) from=280n to=290n
 if ok = 0
@@ -146,11 +170,6 @@ let run_diff_pct = 100 * (run_mv - iso_mv) / s_mv
 let cm_mv = 1000 * cm_end
 let park_mv = 1000 * park_v
 let clamp_mv = 1000 * vcl_v
-if leak[1] <= 0 | leak[1] >= leak[0]
-  echo "int_charge: the held 1 does not decay, so no leak time constant can be given"
-  quit 1
-end
-let leak_tau_ns = 30 / ln(leak[0] / leak[1])
 echo "s_mv = $&s_mv"
 echo "vth_mv = $&vth_mv"
 echo "iso_mv = $&iso_mv"
@@ -159,7 +178,6 @@ echo "run_diff_pct = $&run_diff_pct"
 echo "cm_mv = $&cm_mv"
 echo "park_mv = $&park_mv"
 echo "clamp_mv = $&clamp_mv"
-echo "leak_tau_ns = $&leak_tau_ns"
 print outs
 
 * capacitance of the held outputs
@@ -200,6 +218,35 @@ echo "c_out_p_ff = $&c_out_p_ff"
 echo "c_out_n_ff = $&c_out_n_ff"
 echo "c_mim_ff = $&c_mim_ff"
 echo "mim_share_pct = $&mim_share_pct"
+
+* leak from the small-signal output admittance in the window
+* Half the probe current enters each output in opposite phase, so the
+* differential admittance is one side's. Re(Y) at 10 kHz gives R_out and
+* Im(Y) at 5 MHz gives C_out.
+alterparam inj = 0
+alterparam ac_hold = 1
+alterparam held_p = $held_p
+alterparam held_n = $held_n
+alterparam held_g1 = $held_g1
+alterparam held_g2 = $held_g2
+reset
+save v(int_p) v(int_n)
+ac lin 11 10k 5meg
+let y_out = 1 / (v(int_p) - v(int_n))
+let g_low = real(y_out[0])
+let b_high = imag(y_out[10])
+let f_high = real(frequency[10])
+if g_low <= 0 | b_high <= 0 | f_high < 4meg
+  echo "int_charge: the output admittance has no positive conductance or capacitance"
+  quit 1
+end
+let r_out_kohm = 1e-3 / g_low
+let c_diff = b_high / (2 * pi * f_high)
+let c_window_ff = 1e15 * c_diff
+let leak_tau_ns = 1e9 * c_diff / g_low
+echo "r_out_kohm = $&r_out_kohm"
+echo "c_window_ff = $&c_window_ff"
+echo "leak_tau_ns = $&leak_tau_ns"
 .endc
 
 .end

@@ -12,7 +12,7 @@
 * Bias
 * ------------------------------------------------------------------------------
 XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4   ; 20 uA unit at the tails' density
-XCBP  bp     vdd                cap_cmim     w=26u  l=26u         ; 1 pF holds every PMOS source's Vsg through supply ripple
+XCBP  bp     vdd                cap_cmim     w=45u  l=45u         ; 3 pF holds the tails' Vsg through supply ripple
 XMB2  bn     bn     vss   vss  sg13_lv_nmos w=2u   l=2u    ng=1   ; holds the reference's n port, otherwise unused
 XMLP  vt     pd     vdd   vdd  sg13_lv_pmos w=20u  l=0.13u ng=4   ; opens the resistor columns in power-down, in triode when on
 
