@@ -144,10 +144,14 @@ XMR1  out_p  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMR2  out_n  dump   park  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * integrating capacitors
-* Two 50 fF units a side, drawn ABBA about the degeneration resistor.
-XCI1A out_p  vss                cap_cmim     w=4u   l=8u          ; 100 fF a side beside the preamp gate
-XCI1B out_p  vss                cap_cmim     w=4u   l=8u
-XCI2A out_n  vss                cap_cmim     w=4u   l=8u
-XCI2B out_n  vss                cap_cmim     w=4u   l=8u
+* Four 25 fF units a side, interleaved so that both outputs share one centroid.
+XCI1A out_p  vss                cap_cmim     w=4u   l=4u          ; 100 fF a side beside the preamp gate
+XCI1B out_p  vss                cap_cmim     w=4u   l=4u
+XCI1C out_p  vss                cap_cmim     w=4u   l=4u
+XCI1D out_p  vss                cap_cmim     w=4u   l=4u
+XCI2A out_n  vss                cap_cmim     w=4u   l=4u
+XCI2B out_n  vss                cap_cmim     w=4u   l=4u
+XCI2C out_n  vss                cap_cmim     w=4u   l=4u
+XCI2D out_n  vss                cap_cmim     w=4u   l=4u
 
 .ends dewrx_integrator

@@ -15,7 +15,10 @@ import pya
 # ------------------------------------------------------------------------------
 # "XM1.a" is one of several parallel (MOS) or series (rppd) parts of XM1,
 # "~" draws the slot mirrored, "dummy.XM1" is a tied-off finger of XM1's size.
-# An empty row leaves the next one facing down onto its own channel.
+# An empty row leaves the next one facing down onto its own channel. AXIS marks
+# the point of a row that sits on the cell's axis, so that twins listed in
+# mirror order about it take mirror positions; a row without it is centred.
+AXIS = "|"
 PLACEMENT = {
     "dewrx_squarer": [
         ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
@@ -26,14 +29,16 @@ PLACEMENT = {
         ["XC3", "XC1", "XRG1", "XRG3", "XRR", "XRC", "XRG4", "XRG2", "XC2", "XC4"],
     ],
     "dewrx_integrator": [
-        ["XMS1", "XMK1", "XMA1", "XMC1", "XMR1", "XMP1", "XMW1", "XMB2", "XRV.a", "XRV.b", "XRV.c", "XRV.d",
-         "XMG1", "XCG"] + [f"XRG.{k}" for k in "abcde"]
-        + ["XMI2", "XMN1", "XMN2", "XMW3", "XMP3", "~XMW2", "~XMP2", "~XMP4", "~XMW4", "~XMR2", "~XMC2", "~XMA2", "~XMK2", "~XMS2"],
-        ["XMLP", "XRT", "XMV", "XRL.a", "XRL.b", "XMB1", "XMB6", "XMGI", "XMGD", "XMTH", "XMC3", "XMT1",
-         "dummy.XM1", "XM1.a", "XM2.a", "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMI1", "XMN3", "XMN4",
-         "XMV2", "XMV3", "XMG2", "XMB7", "XRPK", "XMGL"],
+        ["XMQ1", "XMQ3", "XMKR", "XMG1", "XMC1", "XMTN", "XMS1", "XMK1", "XMA1", "XMP1", "XMW1", "XMW3", "XMP3",
+         "XMR1", AXIS, "~XMR2", "~XMP4", "~XMW4", "~XMW2", "~XMP2", "~XMA2", "~XMK2", "~XMS2", "XMTS", "~XMC2",
+         "XMI2", "XMN1", "XMN2", "XMQ2"],
+        ["XMB2", "XMB3", "XMG2", "XMGL", "XMB1", "XMGI", "XMGD", "XMTH", "XMTD", "XMKP", "XMBT", "XMC3", "XMT1",
+         "dummy.XM1", "XM1.a", "XM2.a", AXIS, "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMLP", "XMI1",
+         "XMN3", "XMN4", "XMV", "XMV2"],
         [],
-        ["XCBP", "XCC1", "XCS1", "XCI1A", "XCI2A", "XRS", "XCI2B", "XCI1B", "XCS2", "XCC2"],
+        ["XCS1", "XCC1", "XCBP", "XCVL", "XRK1", "XRT", "XRC.a", "XRC.b", "XRE", "XRPA", "XRS",
+         "XCI1A", "XCI2A", "XCI2B", "XCI1B", AXIS, "~XCI2C", "~XCI1C", "~XCI1D", "~XCI2D",
+         "XRG", "XRPB"] + [f"XRB.{k}" for k in "abcde"] + ["XRK2", "XCG", "XCPK", "XCC2", "XCS2"],
     ],
 }
 
@@ -100,7 +105,7 @@ def read_schematic(path, cell):
 def expand(cell, devices):
     """Every placed part with its kind, sizes and nets, checked against the schematic."""
     rows = PLACEMENT[cell]
-    names = [entry.lstrip("~") for row in rows for entry in row]
+    names = [entry.lstrip("~") for row in rows for entry in row if entry != AXIS]
     parts = {}
     for name in names:
         if not name.startswith("dummy."):
@@ -358,19 +363,23 @@ class Builder:
         # Rows face each other in pairs across a channel; each row has its own
         # half of the channel, so no drop crosses another. An empty lower row
         # leaves the upper one facing down unflipped.
-        rows = [self.slots(entries, placed) if entries else None for entries in PLACEMENT[self.top.name]]
+        rows = [self.slots([e for e in entries if e != AXIS], placed) if entries else None
+                for entries in PLACEMENT[self.top.name]]
         widths = [sum(slot.width for _, _, slot in row) + sum(spacing(a[1], b[1]) for a, b in zip(row, row[1:]))
                   if row else 0.0 for row in rows]
-        axis = max(widths) / 2
+        centres = [centre(row, entries.index(AXIS) if AXIS in entries else None, width)
+                   for row, entries, width in zip(rows, PLACEMENT[self.top.name], widths)]
+        axis = max(centres)
+        starts = [axis - middle for middle in centres]
         print(f"{self.top.name}: row widths " + ", ".join(f"{w:.1f}" for w in widths if w))
         halves = [k for k, row in enumerate(rows) if row]
         flipped = {k: k % 2 == 1 and rows[k - 1] is not None for k in halves}
-        terminals = {k: self.row(rows[k], axis - widths[k] / 2, 0.0, flipped[k], False)[0] for k in halves}
+        terminals = {k: self.row(rows[k], starts[k], 0.0, flipped[k], False)[0] for k in halves}
 
         # Metal3 risers join a net's tracks in different halves, away from every drop
         taken = [(pya.DPoint(point.x, 0), DROP_WIDTH / 2) for k in halves for _, point, _ in terminals[k]]
         shielded = self.top.name in SHIELDED
-        spine = min(axis - width / 2 for width in widths if width) - 1.5
+        spine = min(starts[k] for k in halves) - 1.5
         if shielded:
             taken.append((pya.DPoint(spine, 0), SUPPLY_WIDTH / 2))
         found = {}
@@ -407,7 +416,7 @@ class Builder:
             if len(lower) == 2 or (lower and lower[0] % 2):
                 upper = lower.pop()
             if lower:
-                terminals[lower[0]], height = self.row(rows[lower[0]], axis - widths[lower[0]] / 2, y, False, True)
+                terminals[lower[0]], height = self.row(rows[lower[0]], starts[lower[0]], y, False, True)
                 y += height + 0.6
             for k in lower + ([upper] if upper is not None else []):
                 sequence = levels[k]
@@ -424,7 +433,7 @@ class Builder:
                     y += size + TRACK_PITCH[self.top.name] - TRACK_WIDTH
                 y += 0.4
             if upper is not None:
-                terminals[upper], height = self.row(rows[upper], axis - widths[upper] / 2, y - 0.2,
+                terminals[upper], height = self.row(rows[upper], starts[upper], y - 0.2,
                                                     flipped[upper], True)
                 y += height - 0.2
             y += WELL_GAP
@@ -480,6 +489,16 @@ def interleave(levels, lower, quiet):
     if lower and levels and set(levels[-1]) & quiet:
         sequence.append(SHIELD)
     return sequence
+
+
+def centre(row, marker, width):
+    """Distance from a row's left end to its axis mark, or to its middle without one."""
+    if not row or marker in (None, 0, len(row)):
+        return width / 2
+    x = 0.0
+    for k in range(marker - 1):
+        x += row[k][2].width + spacing(row[k][1], row[k + 1][1])
+    return x + row[marker - 1][2].width + spacing(row[marker - 1][1], row[marker][1]) / 2
 
 
 def width_of(net):
