@@ -61,6 +61,9 @@ SHIELD = ["vss"]
 # The squarer runs at 3.9 GHz and gets wider track spacing. The integrator
 # holds charge next to switching lines, so its held nets get vss shields.
 SHIELDED = {"dewrx_integrator": {"out_p", "out_n", "d1", "d2", "sg1", "sg2", "g_p", "g_n", "e1", "e2", "c1", "c2"}}
+# Held outputs get mirrored risers and levels of their own, side by side at the
+# channel's middle, so that both see the same shields and the same crossings.
+TWINS = {"dewrx_integrator": ("out_p", "out_n")}
 DROP_WIDTH = 0.3
 COLUMN_PITCH = 0.6
 RISER_SPACE = 4.0
@@ -386,15 +389,23 @@ class Builder:
         for k in halves:
             for net, point, _ in terminals[k]:
                 found.setdefault(net, {}).setdefault(k, []).append(point.x)
+        twins = TWINS.get(self.top.name, ())
         risers = []
-        for net in sorted(found, key=lambda n: (n not in SUPPLIES, n)):
+        for net in sorted(found, key=lambda n: (n not in SUPPLIES, n not in twins, n)):
+            if net in twins and any(riser[0] in twins for riser in risers):
+                continue
             order = sorted(found[net])
             for low, high in zip(order, order[1:]):
                 xs = found[net][low] + found[net][high]
                 half = width_of(net) / 2 if net in SUPPLIES else DROP_WIDTH / 2
                 clear = QUIET_SPACE if net in SHIELDED.get(self.top.name, ()) else 0.26
-                x = free_place(sum(xs) / len(xs), half, low, high, axis, taken, risers, clear)
+                x = free_place(sum(xs) / len(xs), half, low, high, axis, taken, risers, clear, net in twins)
                 risers.append((net, x, half, low, high))
+                if net in twins:
+                    twin = twins[1 - twins.index(net)]
+                    if sorted(found[twin]) != order:
+                        sys.exit(f"core.py: {self.top.name}: {net} and {twin} do not reach the same rows")
+                    risers.append((twin, snap(2 * axis - x), half, low, high))
 
         # track levels, mirrored nets sharing one
         spans = {}
@@ -405,7 +416,7 @@ class Builder:
             spans[(net, low)].append(x)
             spans[(net, high)].append(x)
         levels = {k: pack({net: (min(xs), max(xs)) for (net, half), xs in spans.items() if half == k}, axis,
-                          k % 2 == 0) for k in halves}
+                          k % 2 == 0, twins) for k in halves}
 
         # heights, then the rows and tracks where they fall
         y = 0.0
@@ -421,7 +432,7 @@ class Builder:
             for k in lower + ([upper] if upper is not None else []):
                 sequence = levels[k]
                 if shielded:
-                    sequence = interleave(sequence, k in lower, SHIELDED[self.top.name])
+                    sequence = interleave(sequence, k in lower, SHIELDED[self.top.name], twins)
                 right = max(max(xs) for (net, half), xs in spans.items() if half == k) + 0.3
                 for level in sequence:
                     size = max(width_of(net) for net in level)
@@ -479,9 +490,9 @@ class Builder:
             self.top.shapes(self.index["m2pin"]).insert(pya.DText(port, pya.DTrans(point)))
 
 
-def interleave(levels, lower, quiet):
+def interleave(levels, lower, quiet, twins):
     """A shield beside each level that holds a quiet net, unless a supply is there already."""
-    sequence = []
+    sequence = [SHIELD] if not lower and levels and set(levels[0]) & set(twins) else []
     for level in levels:
         if sequence and {*sequence[-1], *level} & quiet and not {*sequence[-1], *level} & set(SUPPLIES):
             sequence.append(SHIELD)
@@ -512,26 +523,37 @@ def spacing(first, second):
     return GAP
 
 
-def free_place(target, half, low, high, axis, taken, risers, clear):
-    """The x nearest target clear of every drop by clear, and far from the risers beside this one."""
+def free_place(target, half, low, high, axis, taken, risers, clear, mirrored=False):
+    """The x nearest target clear of every drop by clear, and far from the risers beside this one.
+
+    A mirrored riser also needs its mirror image about the axis free, and
+    the two kept a riser space apart.
+    """
     blocked = [(point.x - width - half - clear, point.x + width + half + clear) for point, width in taken]
     blocked += [(x - width - half - RISER_SPACE, x + width + half + RISER_SPACE) for _, x, width, first, last in risers
                 if first <= high and last >= low]
-    candidates = [target] + [edge for left, right in blocked for edge in (left - 0.01, right + 0.01)]
+    edges = [edge for left, right in blocked for edge in (left - 0.01, right + 0.01)]
+    candidates = [target] + edges + ([2 * axis - edge for edge in edges] if mirrored else [])
+
+    def free(x):
+        return all(not (left <= x <= right) for left, right in blocked)
+
     for x in sorted(candidates, key=lambda c: (round(abs(c - target), 3), -abs(c - axis))):
         x = snap(x)
-        if all(not (left <= x <= right) for left, right in blocked):
+        image = snap(2 * axis - x)
+        if free(x) and (not mirrored or free(image) and abs(x - image) > 2 * half + RISER_SPACE):
             return x
 
 
-def pack(spans, axis, outwards):
+def pack(spans, axis, outwards, twins=()):
     """Levels of nets whose tracks do not overlap.
 
     A net and its mirror image share a level. Those levels lie next to the
     row and to each other, and the supplies part them from the unpaired nets,
     so both halves of a differential net see the same neighbours.
     """
-    rest = sorted((net for net in spans if net not in SUPPLIES), key=lambda net: (spans[net][0], net))
+    rest = sorted((net for net in spans if net not in SUPPLIES and net not in twins),
+                  key=lambda net: (spans[net][0], net))
     units, placed = [], set()
     for net in rest:
         if net in placed:
@@ -559,7 +581,7 @@ def pack(spans, axis, outwards):
         return levels
 
     ordered = fill([u for u in units if len(u) == 2]) + [[n] for n in SUPPLIES if n in spans] \
-        + fill([u for u in units if len(u) == 1])
+        + fill([u for u in units if len(u) == 1]) + [[n] for n in twins if n in spans]
     return ordered if outwards else ordered[::-1]
 
 
