@@ -21,23 +21,22 @@ import pya
 AXIS = "|"
 PLACEMENT = {
     "dewrx_squarer": [
-        ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
-        [f"XRL1.{k}" for k in "abcd"]
-        + ["XMPL1", "XMB1", "XMB3", "XMP1", "XMT", "~XMP2", "XMTC", "~XMPL2"]
-        + [f"XRL2.{k}" for k in "abcd"],
+        ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", AXIS, "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
+        [f"XRT1.{k}" for k in "abcd"] + ["XMB3", "XMT", "XMP1", AXIS, "~XMP2", "XMTC", "XMB1"]
+        + [f"~XRT2.{k}" for k in "dcba"],
         [],
-        ["XC3", "XC1", "XRG1", "XRG3", "XRR", "XRC", "XRG4", "XRG2", "XC2", "XC4"],
+        ["XC3", "XC1"] + [f"XRL1.{k}" for k in "abcd"] + ["XRG1", "XRG3", "XRR", AXIS, "XRC", "XRG4", "XRG2"]
+        + [f"~XRL2.{k}" for k in "dcba"] + ["XC2", "XC4"],
     ],
     "dewrx_integrator": [
-        ["XMQ1", "XMQ3", "XMKR", "XMG1", "XMC1", "XMTN", "XMS1", "XMK1", "XMA1", "XMP1", "XMW1", "XMW3", "XMP3",
-         "XMR1", AXIS, "~XMR2", "~XMP4", "~XMW4", "~XMW2", "~XMP2", "~XMA2", "~XMK2", "~XMS2", "XMTS", "~XMC2",
-         "XMI2", "XMN1", "XMN2", "XMQ2"],
-        ["XMB2", "XMB3", "XMG2", "XMGL", "XMB1", "XMGI", "XMGD", "XMTH", "XMTD", "XMKP", "XMBT", "XMC3", "XMT1",
-         "dummy.XM1", "XM1.a", "XM2.a", AXIS, "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMLP", "XMI1",
-         "XMN3", "XMN4", "XMV", "XMV2"],
+        ["XMQ1", "XMG1", "XMC1", "XMTN", "XMS1", "XMK1", "XMA1", "XMP1", "XMW1", "XMW3", "XMP3", "XMR1",
+         "XCI1A", "XCI2A", "XCI2B", "XCI1B", AXIS, "~XCI2C", "~XCI1C", "~XCI1D", "~XCI2D",
+         "~XMR2", "~XMP4", "~XMW4", "~XMW2", "~XMP2", "~XMA2", "~XMK2", "~XMS2", "XMTS", "~XMC2", "XMI2", "XMQ2"],
+        ["XMB2", "XMB3", "XMG2", "XMGL", "XMQ3", "XMKR", "XMB1", "XMGI", "XMGD", "XMTH", "XMTD",
+         "XMC3", "XMT1", "dummy.XM1", "XM1.a", "XM2.a", AXIS, "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4",
+         "XMLP", "XMI1", "XMN3", "XMN4", "XMV", "XMV2", "XMN1", "XMN2", "XMKP", "XMBT"],
         [],
         ["XCS1", "XCC1", "XCBP", "XCVL", "XRK1", "XRT", "XRC.a", "XRC.b", "XRE", "XRPA", "XRS",
-         "XCI1A", "XCI2A", "XCI2B", "XCI1B", AXIS, "~XCI2C", "~XCI1C", "~XCI1D", "~XCI2D",
          "XRG", "XRPB"] + [f"XRB.{k}" for k in "abcde"] + ["XRK2", "XCG", "XCPK", "XCC2", "XCS2"],
     ],
 }
@@ -494,7 +493,8 @@ def interleave(levels, lower, quiet, twins):
     """A shield beside each level that holds a quiet net, unless a supply is there already."""
     sequence = [SHIELD] if not lower and levels and set(levels[0]) & set(twins) else []
     for level in levels:
-        if sequence and {*sequence[-1], *level} & quiet and not {*sequence[-1], *level} & set(SUPPLIES):
+        pair = {*sequence[-1], *level} if sequence else set()
+        if pair & quiet and not pair & set(SUPPLIES) and not pair <= set(twins):
             sequence.append(SHIELD)
         sequence.append(level)
     if lower and levels and set(levels[-1]) & quiet:
@@ -580,8 +580,10 @@ def pack(spans, axis, outwards, twins=()):
             levels[index] += unit
         return levels
 
-    ordered = fill([u for u in units if len(u) == 2]) + [[n] for n in SUPPLIES if n in spans] \
-        + fill([u for u in units if len(u) == 1]) + [[n] for n in twins if n in spans]
+    paired = fill([u for u in units if len(u) == 2])
+    middle = len(paired) // 2
+    paired[middle:middle] = [[n] for n in twins if n in spans]
+    ordered = paired + [[n] for n in SUPPLIES if n in spans] + fill([u for u in units if len(u) == 1])
     return ordered if outwards else ordered[::-1]
 
 
