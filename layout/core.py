@@ -22,11 +22,10 @@ AXIS = "|"
 PLACEMENT = {
     "dewrx_squarer": [
         ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", AXIS, "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
-        [f"XRT1.{k}" for k in "abcd"] + ["XMB3", "XMT", "XMP1", AXIS, "~XMP2", "XMTC", "XMB1"]
-        + [f"~XRT2.{k}" for k in "dcba"],
+        [f"XRL1.{k}" for k in "abcd"] + [f"XRT1.{k}" for k in "ab"] + ["XMB3", "XMT", "XMP1", AXIS, "~XMP2",
+        "XMTC", "XMB1"] + [f"~XRT2.{k}" for k in "ba"] + [f"~XRL2.{k}" for k in "dcba"],
         [],
-        ["XC3", "XC1"] + [f"XRL1.{k}" for k in "abcd"] + ["XRG1", "XRG3", "XRR", AXIS, "XRC", "XRG4", "XRG2"]
-        + [f"~XRL2.{k}" for k in "dcba"] + ["XC2", "XC4"],
+        ["XC3", "XC1", "XRG1", "XRG3", "XRR", AXIS, "XRC", "XRG4", "XRG2", "XC2", "XC4"],
     ],
     "dewrx_integrator": [
         ["XMQ1", "XMG1", "XMC1", "XMTN", "XMS1", "XMK1", "XMA1", "XMP1", "XMW1", "XMW3", "XMP3", "XMR1",
