@@ -59,8 +59,9 @@ SHIELD = ["vss"]
 # The squarer runs at 3.9 GHz and gets wider track spacing. The integrator
 # holds charge next to switching lines, so its held nets get vss shields.
 SHIELDED = {"dewrx_integrator": {"out_p", "out_n", "d1", "d2", "sg1", "sg2", "g_p", "g_n", "e1", "e2", "c1", "c2"}}
-# Held outputs get mirrored risers and levels of their own, side by side at the
-# channel's middle, so that both see the same shields and the same crossings.
+# Held outputs get mirrored risers and adjacent levels of their own among the
+# paired nets, shielded outside but not from each other. A shield between them
+# left the farther one with longer drops and 6% more wiring.
 TWINS = {"dewrx_integrator": ("out_p", "out_n")}
 DROP_WIDTH = 0.3
 COLUMN_PITCH = 0.6
