@@ -157,3 +157,39 @@ With the flow's gate-level sequencer on transistors in the pdown bench, power-do
 ## 39 Shorter clamp-level switch rejected for its layout
 
 The integrator's 60/0.13 um clamp-level switch XMLP leaked 0.1 uA in power-down at fast, and a 0.26 um length cut that to 0.01 uA with the clamp level 2 mV lower. Drawn, the longer device moved the integrator's rows, the cell grew to 216.6 x 106.5 um (core 30484 um2 against 30000 um2), and the new wiring lowered V_TH to 37.9, 34.8 and 31.7 mV. A 24 um wide switch also widened the cell. The switch stays as it was, and the current was found in the reference instead (failure 38).
+
+## 40 Reference cascodes in triode at every corner
+
+The first run of the headroom bench (revision fa2ee93) found the reference's output cascodes XMC1 and XMC3 at -45 and -20 mV of saturation margin at tt and -144 and -50 mV at fast. They feed bn_sq and ib_lna, which sit 0.8 to 0.9 V above vss at the squarer's replica and the LNA's gate, and two saturated PMOS devices do not fit in the 0.26 to 0.38 V left below vdd. Both outputs are now a single PMOS of the mirror, and the remaining cascode XMC2 of bn_int is 1.5 times wider for its mirror's room at ss.
+
+## 41 LNA's input devices short of room at ss
+
+The same run put the LNA's XM1, XM2 and its replica XM5 at 49 and 38 mV at slow. The cascodes XM3 and XM4 are now 1.2 times wider, which lifts their sources, and the replica cascode XM6 keeps their current density. XM6 itself leaves saturation at ff, because its drain is the LNA's gate, about 0.78 V, which lies inside its own saturation voltage above the replica's drain. Its job is to hold the replica's drain near the LNA's drain, which it still does in triode, so the headroom bench lists it as an exception.
+
+## 42 Preamp's tail in triode at ss
+
+With the integrator in reset at 0.44 V, a strong-inversion pair (Vsg 0.59 V) left the tail 54 mV against its Vdsat of 150 mV (design review D2). The pair is now 48/0.13 um in weak inversion on a low-density tail of 100 uA, and its wells sit 0.15 to 0.26 V below the tail, which lowers Vsg by about 25 mV and leaks under 10 nA at ff and 70 C. The wider pair first raised the input capacitance to 170 fF through its gate-drain overlap times the gain. Crossed 3 x 3 um MIM units from each input to the same-side output cancel most of it, and the input capacitance is 86 fF at slow.
+
+## 43 Comparator's tail short of room at ss
+
+The re-centred comparator kept its tail at 17 mV of margin at slow. Its tail now carries 40 uA, twice the bias diode, and its pair is 64/0.13 um, so the pair's Vsg above the preamp's output level falls. The tail has 66 mV at slow and the decision delay at 10 mV held overdrive is 1.5 ns.
+
+## 44 Squarer's quad in triode and its loads the larger share of its noise
+
+The quad's drains sat only 0.13 V above its sources, an IR drop of 20 uA on XRC, and the PMOS current-source loads made 42% of the squarer's output noise at 10 MHz. The loads are now rppd to vdd, the quad runs at about 20 uA a device, XRC is 10.5 kohm, and the output level sits one wide XMTC Vsg below vdd, so the stack has room at ss. The conversion gain at slow is 0.92 of tt (0.86 before), but the noise per unit of gain fell only to 0.75 to 0.95 of its old value, because less quad current leaves more of the pair's RF current in the folding nodes' capacitance.
+
+## 45 Held 0 moved by supply ripple through the tails
+
+The ripple bench with a ripple-free third copy gave a shift of the held 0 of 12.7 mV at fast and 10.1 mV at slow on revision bc1fd1a. bp followed vdd by only about 88% at the ripple's edges, because XCBP (1 pF) works against bp's capacitance to vss. The tails' current moved by about 6 uA a side while the auto-zeroed sinks held theirs, both outputs ramped in common mode during the window, and the output stack without room turned about a tenth of that into a differential shift. XCBP at 10 pF brought the shift to 3.6 mV in a short deck.
+
+## 46 Threshold current lost with the wider bias diode
+
+Widening the integrator's bp diode XMB1 to the tails' density lowered the current of XMGI, one 1 um device on bp, from 5 to 1.25 uA, and V_TH fell with it. XMGI is now 4 um, one finger at the diode's density.
+
+## 47 Replica drops that moved with the reference
+
+The integrator's first replica columns took their drops from the reference current on rppd. That current moves from 0.65 to 1.65 times its typical value over the corners, so the tails were starved at ss and the sinks pushed into triode at ff. The drops now take the threshold loop's Vgs-over-rppd current, which moves far less.
+
+## 48 Long-window leak measurement outside the stack's room
+
+A leak measured from windows held open for 50 ns ramped out_p by about ten times V_TH / 2 with the 5 ns mode's threshold current, until the sink cascode left saturation, so it measured the stack driven out of its room and not its output resistance.
