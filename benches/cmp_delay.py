@@ -91,7 +91,7 @@ Xwbuf   win    win_s  vbench 0 sg13g2_buf_2
 Xdbuf   dump   dump_s vbench 0 sg13g2_buf_2
 Cwwin   win    0 20f
 Cwdump  dump   0 30f
-Xint    vdd 0 sq_p sq_n park_p park_n win dump bp_int bn_int 0 dewrx_integrator
+Xint    vdd 0 sq_p sq_n park_p park_n win dump bp_int bn_int dewrx_integrator
 Vdp     int_p  park_p pwl({pwl(TRIANGLE, 0.5)})
 Vdn     int_n  park_n pwl({pwl(TRIANGLE, -0.5)})
 """ + DECISION + """Vclk    clk    0 0

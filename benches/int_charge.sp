@@ -90,7 +90,7 @@ Iacn   0      int_n dc 0 ac 0.5 180
 Xsq    vdd 0 lna_p lna_n sq_p sq_n bp_sq bn_sq dewrx_squarer
 Cwsp   sq_p 0 10f
 Cwsn   sq_n 0 10f
-Xint   vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int 0 dewrx_integrator
+Xint   vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
 Cwip   int_p 0 8f
 Cwin   int_n 0 8f
 

@@ -51,7 +51,7 @@ Cwdump  dump  0 30f
 * ------------------------------------------------------------------------------
 * Integrator on held outputs, preamp and comparator as load
 * ------------------------------------------------------------------------------
-Xint   vdd 0 in_p in_n out_p out_n win dump bp_int bn_int 0 dewrx_integrator
+Xint   vdd 0 in_p in_n out_p out_n win dump bp_int bn_int dewrx_integrator
 Eop    out_p 0 xint.park 0 1
 Eon    out_n 0 xint.park 0 1
 Cwip   out_p 0 8f

@@ -255,7 +255,7 @@ Cwln   lna_n 0 15f
 Xsq    vdd 0 lna_p lna_n sq_p sq_n bp_sq bn_sq dewrx_squarer
 Cwsp   sq_p 0 10f
 Cwsn   sq_n 0 10f
-Xint   vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int 0 dewrx_integrator
+Xint   vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
 """ + DECISION + """
 .control
 ac lin 1 3.9g 3.9g
@@ -333,7 +333,7 @@ Rsp     src_p sq_p {SQUARER_SOURCE}
 Rsn     src_n sq_n {SQUARER_SOURCE}
 Cwsp    sq_p 0 10f
 Cwsn    sq_n 0 10f
-Xint    vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int 0 dewrx_integrator
+Xint    vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
 """ + DECISION
 
 
@@ -451,7 +451,7 @@ Vinj_p sq_p pin_p dc 0 ac {{inj_pin / 2}}
 Vinj_n sq_n pin_n dc 0 ac {{inj_pin / 2}} 180
 Vwin   win  0 {0 if dump else '{vdd}'}
 Vdump  dump 0 {'{vdd}' if dump else 0}
-Xint   vdd 0 pin_p pin_n int_p int_n win dump bp_int bn_int 0 dewrx_integrator
+Xint   vdd 0 pin_p pin_n int_p int_n win dump bp_int bn_int dewrx_integrator
 Eop    held_p 0 xint.park 0 1
 Eon    held_n 0 xint.park 0 1
 Vsp    held_p int_p 0

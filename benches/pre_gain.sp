@@ -47,7 +47,7 @@ Xdbuf   dump   dump_s vbench 0 sg13g2_buf_2
 Cwwin   win    0 20f
 Cwdump  dump   0 30f
 
-Xint   vdd_int 0 in_p in_n int_p int_n win dump bp_int bn_int 0 dewrx_integrator
+Xint   vdd_int 0 in_p in_n int_p int_n win dump bp_int bn_int dewrx_integrator
 Cwip   int_p  0 8f
 Cwin   int_n  0 8f
 

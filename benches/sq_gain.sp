@@ -58,7 +58,7 @@ Xdbuf  dump dump_s vbench 0 sg13g2_buf_2
 Xsq    vdd_sq 0 lna_p lna_n sq_p sq_n bp_sq bn_sq dewrx_squarer
 Cwsp   sq_p 0 10f
 Cwsn   sq_n 0 10f
-Xint   vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int 0 dewrx_integrator
+Xint   vdd 0 sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
 Cwip   int_p 0 8f
 Cwin   int_n 0 8f
 

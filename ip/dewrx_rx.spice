@@ -30,7 +30,7 @@ Xdump_buf dump dump_l vdd vss sg13g2_buf_2
 Xbias vdd vss pd pd_b ib_lna bp_sq bn_sq bp_int bn_int bp_pre bp_cmp dewrx_bias
 Xlna  vdd vss rf_p rf_n lna_p lna_n ib_lna dewrx_lna
 Xsq   vdd vss lna_p lna_n sq_p sq_n bp_sq bn_sq dewrx_squarer
-Xint  vdd vss sq_p sq_n int_p int_n win dump bp_int bn_int pd dewrx_integrator
+Xint  vdd vss sq_p sq_n int_p int_n win dump bp_int bn_int dewrx_integrator
 Xpre  vdd vss int_p int_n pre_p pre_n bp_pre dewrx_preamp
 Xcmp  vdd vss pre_p pre_n cmp bp_cmp dewrx_comparator
 

@@ -15,28 +15,25 @@ import pya
 # ------------------------------------------------------------------------------
 # "XM1.a" is one of several parallel (MOS) or series (rppd) parts of XM1,
 # "~" draws the slot mirrored, "dummy.XM1" is a tied-off finger of XM1's size.
-# An empty row leaves the next one facing down onto its own channel. AXIS marks
-# the point of a row that sits on the cell's axis, so that twins listed in
-# mirror order about it take mirror positions; a row without it is centred.
-AXIS = "|"
+# An empty row leaves the next one facing down onto its own channel.
 PLACEMENT = {
     "dewrx_squarer": [
-        ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", AXIS, "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
-        [f"XRL1.{k}" for k in "abcd"] + [f"XRT1.{k}" for k in "ab"] + ["XMB3", "XMT", "XMP1", AXIS, "~XMP2",
-        "XMTC", "XMB1"] + [f"~XRT2.{k}" for k in "ba"] + [f"~XRL2.{k}" for k in "dcba"],
+        ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
+        [f"XRL1.{k}" for k in "abcd"]
+        + ["XMPL1", "XMB1", "XMB3", "XMP1", "XMT", "~XMP2", "XMTC", "~XMPL2"]
+        + [f"XRL2.{k}" for k in "abcd"],
         [],
-        ["XC3", "XC1", "XRG1", "XRG3", "XRR", AXIS, "XRC", "XRG4", "XRG2", "XC2", "XC4"],
+        ["XC3", "XC1", "XRG1", "XRG3", "XRR", "XRC", "XRG4", "XRG2", "XC2", "XC4"],
     ],
     "dewrx_integrator": [
-        ["XMQ1", "XMG1", "XMC1", "XMTN", "XMS1", "XMK1", "XMA1", "XMP1", "XMW1", "XMW3", "XMP3", "XMR1",
-         "XCI1A", "XCI2A", "XCI2B", "XCI1B", AXIS, "~XCI2C", "~XCI1C", "~XCI1D", "~XCI2D",
-         "~XMR2", "~XMP4", "~XMW4", "~XMW2", "~XMP2", "~XMA2", "~XMK2", "~XMS2", "XMTS", "~XMC2", "XMI2", "XMQ2"],
-        ["XMB2", "XMB3", "XMG2", "XMGL", "XMQ3", "XMKR", "XMB1", "XMGI", "XMGD", "XMTH", "XMTD",
-         "XMC3", "XMT1", "dummy.XM1", "XM1.a", "XM2.a", AXIS, "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4",
-         "XMLP", "XMI1", "XMN3", "XMN4", "XMV", "XMV2", "XMN1", "XMN2", "XMKP", "XMBT"],
+        ["XMS1", "XMK1", "XMA1", "XMC1", "XMR1", "XMP1", "XMW1", "XMB2", "XRV.a", "XRV.b", "XRV.c", "XRV.d",
+         "XMG1", "XCG"] + [f"XRG.{k}" for k in "abcde"]
+        + ["XMI2", "XMN1", "XMN2", "XMW3", "XMP3", "~XMW2", "~XMP2", "~XMP4", "~XMW4", "~XMR2", "~XMC2", "~XMA2", "~XMK2", "~XMS2"],
+        ["XMLP", "XRT", "XMV", "XRL.a", "XRL.b", "XMB1", "XMB6", "XMGI", "XMGD", "XMTH", "XMC3", "XMT1",
+         "dummy.XM1", "XM1.a", "XM2.a", "XM2.b", "XM1.b", "dummy.XM2", "XMT2", "~XMC4", "XMI1", "XMN3", "XMN4",
+         "XMV2", "XMV3", "XMG2", "XMB7", "XRPK", "XMGL"],
         [],
-        ["XCS1", "XCC1", "XCBP", "XCVL", "XRK1", "XRT", "XRC.a", "XRC.b", "XRE", "XRPA", "XRS",
-         "XRG", "XRPB"] + [f"XRB.{k}" for k in "abcde"] + ["XRK2", "XCG", "XCPK", "XCC2", "XCS2"],
+        ["XCBP", "XCC1", "XCS1", "XCI1A", "XCI2A", "XRS", "XCI2B", "XCI1B", "XCS2", "XCC2"],
     ],
 }
 
@@ -59,10 +56,6 @@ SHIELD = ["vss"]
 # The squarer runs at 3.9 GHz and gets wider track spacing. The integrator
 # holds charge next to switching lines, so its held nets get vss shields.
 SHIELDED = {"dewrx_integrator": {"out_p", "out_n", "d1", "d2", "sg1", "sg2", "g_p", "g_n", "e1", "e2", "c1", "c2"}}
-# Held outputs get mirrored risers and adjacent levels of their own among the
-# paired nets, shielded outside but not from each other. A shield between them
-# left the farther one with longer drops and 6% more wiring.
-TWINS = {"dewrx_integrator": ("out_p", "out_n")}
 DROP_WIDTH = 0.3
 COLUMN_PITCH = 0.6
 RISER_SPACE = 4.0
@@ -107,7 +100,7 @@ def read_schematic(path, cell):
 def expand(cell, devices):
     """Every placed part with its kind, sizes and nets, checked against the schematic."""
     rows = PLACEMENT[cell]
-    names = [entry.lstrip("~") for row in rows for entry in row if entry != AXIS]
+    names = [entry.lstrip("~") for row in rows for entry in row]
     parts = {}
     for name in names:
         if not name.startswith("dummy."):
@@ -365,46 +358,34 @@ class Builder:
         # Rows face each other in pairs across a channel; each row has its own
         # half of the channel, so no drop crosses another. An empty lower row
         # leaves the upper one facing down unflipped.
-        rows = [self.slots([e for e in entries if e != AXIS], placed) if entries else None
-                for entries in PLACEMENT[self.top.name]]
+        rows = [self.slots(entries, placed) if entries else None for entries in PLACEMENT[self.top.name]]
         widths = [sum(slot.width for _, _, slot in row) + sum(spacing(a[1], b[1]) for a, b in zip(row, row[1:]))
                   if row else 0.0 for row in rows]
-        centres = [centre(row, entries.index(AXIS) if AXIS in entries else None, width)
-                   for row, entries, width in zip(rows, PLACEMENT[self.top.name], widths)]
-        axis = max(centres)
-        starts = [axis - middle for middle in centres]
+        axis = max(widths) / 2
         print(f"{self.top.name}: row widths " + ", ".join(f"{w:.1f}" for w in widths if w))
         halves = [k for k, row in enumerate(rows) if row]
         flipped = {k: k % 2 == 1 and rows[k - 1] is not None for k in halves}
-        terminals = {k: self.row(rows[k], starts[k], 0.0, flipped[k], False)[0] for k in halves}
+        terminals = {k: self.row(rows[k], axis - widths[k] / 2, 0.0, flipped[k], False)[0] for k in halves}
 
         # Metal3 risers join a net's tracks in different halves, away from every drop
         taken = [(pya.DPoint(point.x, 0), DROP_WIDTH / 2) for k in halves for _, point, _ in terminals[k]]
         shielded = self.top.name in SHIELDED
-        spine = min(starts[k] for k in halves) - 1.5
+        spine = min(axis - width / 2 for width in widths if width) - 1.5
         if shielded:
             taken.append((pya.DPoint(spine, 0), SUPPLY_WIDTH / 2))
         found = {}
         for k in halves:
             for net, point, _ in terminals[k]:
                 found.setdefault(net, {}).setdefault(k, []).append(point.x)
-        twins = TWINS.get(self.top.name, ())
         risers = []
-        for net in sorted(found, key=lambda n: (n not in SUPPLIES, n not in twins, n)):
-            if net in twins and any(riser[0] in twins for riser in risers):
-                continue
+        for net in sorted(found, key=lambda n: (n not in SUPPLIES, n)):
             order = sorted(found[net])
             for low, high in zip(order, order[1:]):
                 xs = found[net][low] + found[net][high]
                 half = width_of(net) / 2 if net in SUPPLIES else DROP_WIDTH / 2
                 clear = QUIET_SPACE if net in SHIELDED.get(self.top.name, ()) else 0.26
-                x = free_place(sum(xs) / len(xs), half, low, high, axis, taken, risers, clear, net in twins)
+                x = free_place(sum(xs) / len(xs), half, low, high, axis, taken, risers, clear)
                 risers.append((net, x, half, low, high))
-                if net in twins:
-                    twin = twins[1 - twins.index(net)]
-                    if sorted(found[twin]) != order:
-                        sys.exit(f"core.py: {self.top.name}: {net} and {twin} do not reach the same rows")
-                    risers.append((twin, snap(2 * axis - x), half, low, high))
 
         # track levels, mirrored nets sharing one
         spans = {}
@@ -415,7 +396,7 @@ class Builder:
             spans[(net, low)].append(x)
             spans[(net, high)].append(x)
         levels = {k: pack({net: (min(xs), max(xs)) for (net, half), xs in spans.items() if half == k}, axis,
-                          k % 2 == 0, twins) for k in halves}
+                          k % 2 == 0) for k in halves}
 
         # heights, then the rows and tracks where they fall
         y = 0.0
@@ -426,12 +407,12 @@ class Builder:
             if len(lower) == 2 or (lower and lower[0] % 2):
                 upper = lower.pop()
             if lower:
-                terminals[lower[0]], height = self.row(rows[lower[0]], starts[lower[0]], y, False, True)
+                terminals[lower[0]], height = self.row(rows[lower[0]], axis - widths[lower[0]] / 2, y, False, True)
                 y += height + 0.6
             for k in lower + ([upper] if upper is not None else []):
                 sequence = levels[k]
                 if shielded:
-                    sequence = interleave(sequence, k in lower, SHIELDED[self.top.name], twins)
+                    sequence = interleave(sequence, k in lower, SHIELDED[self.top.name])
                 right = max(max(xs) for (net, half), xs in spans.items() if half == k) + 0.3
                 for level in sequence:
                     size = max(width_of(net) for net in level)
@@ -443,7 +424,7 @@ class Builder:
                     y += size + TRACK_PITCH[self.top.name] - TRACK_WIDTH
                 y += 0.4
             if upper is not None:
-                terminals[upper], height = self.row(rows[upper], starts[upper], y - 0.2,
+                terminals[upper], height = self.row(rows[upper], axis - widths[upper] / 2, y - 0.2,
                                                     flipped[upper], True)
                 y += height - 0.2
             y += WELL_GAP
@@ -489,27 +470,16 @@ class Builder:
             self.top.shapes(self.index["m2pin"]).insert(pya.DText(port, pya.DTrans(point)))
 
 
-def interleave(levels, lower, quiet, twins):
+def interleave(levels, lower, quiet):
     """A shield beside each level that holds a quiet net, unless a supply is there already."""
-    sequence = [SHIELD] if not lower and levels and set(levels[0]) & set(twins) else []
+    sequence = []
     for level in levels:
-        pair = {*sequence[-1], *level} if sequence else set()
-        if pair & quiet and not pair & set(SUPPLIES) and not pair <= set(twins):
+        if sequence and {*sequence[-1], *level} & quiet and not {*sequence[-1], *level} & set(SUPPLIES):
             sequence.append(SHIELD)
         sequence.append(level)
     if lower and levels and set(levels[-1]) & quiet:
         sequence.append(SHIELD)
     return sequence
-
-
-def centre(row, marker, width):
-    """Distance from a row's left end to its axis mark, or to its middle without one."""
-    if not row or marker in (None, 0, len(row)):
-        return width / 2
-    x = 0.0
-    for k in range(marker - 1):
-        x += row[k][2].width + spacing(row[k][1], row[k + 1][1])
-    return x + row[marker - 1][2].width + spacing(row[marker - 1][1], row[marker][1]) / 2
 
 
 def width_of(net):
@@ -523,37 +493,26 @@ def spacing(first, second):
     return GAP
 
 
-def free_place(target, half, low, high, axis, taken, risers, clear, mirrored=False):
-    """The x nearest target clear of every drop by clear, and far from the risers beside this one.
-
-    A mirrored riser also needs its mirror image about the axis free, and
-    the two kept a riser space apart.
-    """
+def free_place(target, half, low, high, axis, taken, risers, clear):
+    """The x nearest target clear of every drop by clear, and far from the risers beside this one."""
     blocked = [(point.x - width - half - clear, point.x + width + half + clear) for point, width in taken]
     blocked += [(x - width - half - RISER_SPACE, x + width + half + RISER_SPACE) for _, x, width, first, last in risers
                 if first <= high and last >= low]
-    edges = [edge for left, right in blocked for edge in (left - 0.01, right + 0.01)]
-    candidates = [target] + edges + ([2 * axis - edge for edge in edges] if mirrored else [])
-
-    def free(x):
-        return all(not (left <= x <= right) for left, right in blocked)
-
+    candidates = [target] + [edge for left, right in blocked for edge in (left - 0.01, right + 0.01)]
     for x in sorted(candidates, key=lambda c: (round(abs(c - target), 3), -abs(c - axis))):
         x = snap(x)
-        image = snap(2 * axis - x)
-        if free(x) and (not mirrored or free(image) and abs(x - image) > 2 * half + RISER_SPACE):
+        if all(not (left <= x <= right) for left, right in blocked):
             return x
 
 
-def pack(spans, axis, outwards, twins=()):
+def pack(spans, axis, outwards):
     """Levels of nets whose tracks do not overlap.
 
     A net and its mirror image share a level. Those levels lie next to the
     row and to each other, and the supplies part them from the unpaired nets,
     so both halves of a differential net see the same neighbours.
     """
-    rest = sorted((net for net in spans if net not in SUPPLIES and net not in twins),
-                  key=lambda net: (spans[net][0], net))
+    rest = sorted((net for net in spans if net not in SUPPLIES), key=lambda net: (spans[net][0], net))
     units, placed = [], set()
     for net in rest:
         if net in placed:
@@ -580,10 +539,8 @@ def pack(spans, axis, outwards, twins=()):
             levels[index] += unit
         return levels
 
-    paired = fill([u for u in units if len(u) == 2])
-    middle = len(paired) // 2
-    paired[middle:middle] = [[n] for n in twins if n in spans]
-    ordered = paired + [[n] for n in SUPPLIES if n in spans] + fill([u for u in units if len(u) == 1])
+    ordered = fill([u for u in units if len(u) == 2]) + [[n] for n in SUPPLIES if n in spans] \
+        + fill([u for u in units if len(u) == 1])
     return ordered if outwards else ordered[::-1]
 
 
