@@ -500,3 +500,91 @@ the README.
        threshold's share, are two units a side in ABBA order.
      - threshold row of the integrator's configuration; decode and noinput
        under mismatch.
+
+8 Review of the built receiver and of the work beyond the specification
+========================================================================
+
+The signed-off receiver (revision bc1fd1a) was reviewed by reading its
+netlists, benches, model and documents with operating points solved at slow
+and fast, and the plan for the work beyond the specification was reviewed by
+one reviewer given the specification and the plan. The findings below are
+those that the margins of a die bear on. Each names the bench or run that
+covers it; a row of the project's own that is not met stands in
+``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At fast in dump the sink cascodes carry 306 uA at 117 mV against a
+       Vdsat of 211 mV and the park level lies below the NMOS cascode floor.
+       At slow the PMOS cascodes leave saturation above a held 1 of about
+       100 mV. The outputs leak with 10 to 27 ns.
+     - high
+     - Open. A redesign with replica bias columns and lower-density devices
+       reached -121 mV at slow and broke four locked rows, so it was
+       withdrawn (failures 47 to 49). In dump the auto-zero holds d1 at the
+       sink's Vgs, below the cascode floor, so the fix needs a level-shifted
+       auto-zero and a boosted sink cascode.
+     - ``headroom`` bench (row ``headroom_margin``, pending) and the
+       small-signal leak of ``int_charge`` (row ``leak_time``, pending).
+   * - D2
+     - At ss, 1.08 V and 0 C the preamp's tail sits at 54 mV against a Vdsat
+       of 150 mV and gives 206 of its 343 uA.
+     - high
+     - The pair is 48/0.13 um in weak inversion with a forward-biased well,
+       on a 100 uA tail, and crossed MIM units cancel its Miller
+       capacitance (failure 42). The comparator's tail was re-centred
+       (failure 43).
+     - ``headroom`` bench: preamp tail 51 mV in reset and comparator tail
+       66 mV at slow on revision 83b9ff6; ``pre_gain`` 8.36 at slow on revision 80e3836.
+   * - D3
+     - The threshold sits about 5 estimated noise sigmas above a 0 at fast,
+       so the model's error floor is 8e-6, and XMGL conducts in operation.
+     - high
+     - Open. The model bench now prints the held 0's noise by term and the
+       false-alarm figure; the withdrawn redesign had XMGL on pd and a 5 ns
+       clamp.
+     - model bench (rows ``noise_zero`` and ``false_alarm``, pending).
+   * - D4
+     - The MIM units are 100 fF of about 446 fF on each held output, and the
+       outputs' wiring is 68.7 against 55.9 fF.
+     - medium
+     - Open on the drawn core. A placement with four interleaved units a
+       side, p n n p and n p p n, reached 1.5% on the withdrawn integrator.
+     - ``int_charge``: ``mim_share_pct`` and ``benches/wiring.py`` (row
+       ``output_wiring``, pending).
+   * - D7
+     - ``make crossings`` last ran on an old revision, and the preamp's gain
+       of 7.7 at a crossing was listed nowhere.
+     - medium
+     - The headroom bench joins the crossings' benches.
+     - ``make crossings``, not run on this revision (README section 4.2).
+   * - P2
+     - In the 5 ns mode no V_TH meets both the false-alarm and the
+       sensitivity budget at slow or fast with today's noise, offset and
+       ripple shift.
+     - high
+     - Open. The ripple bench measures the shift of a held 0 against a
+       ripple-free copy, and the cause at fast is bp's tracking of vdd
+       (failure 45).
+     - ripple bench (row ``zero_shift``, pending); model bench.
+   * - P3
+     - A MIM share of 60% would halve G_int and leave S at slow under 120 mV.
+     - high
+     - No share target; ``int_charge`` prints the share and the
+       capacitances, and S and the sensitivity govern.
+     - ``int_charge`` at every corner.
+   * - P4
+     - A one-sided threshold charge lifts out_n by the whole V_TH in a long
+       window and takes the PMOS cascodes' room.
+     - medium
+     - Open with D1. The split threshold (I_TH / 2 into out_n, a matched
+       I_TH / 2 out of out_p) was part of the withdrawn redesign.
+     - ``headroom`` bench's held 0.

@@ -29,10 +29,11 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver'
 | dccdb02 | | 29 min 17 s | 148 min |
 | 18e5e8f | datasheet, and cmp_delay.py building its decks from the model bench's, which leaves them as they were | 32 min 57 s | 163 min |
 | 5fbe371 | the model bench's squarer and integrator decks sharing their window drive | 34 min 13 s | 173 min |
+| 3485031 | headroom bench and the rows of the margins of a die, three configurations run side by side, reference, LNA, preamp and comparator changed | 25 min 0 s | 149 min |
 
-The last two runs are over the 30 minutes that CI aims at. Their CPU time grew on benches that gave the same figures, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
+The run on 3485031 ended SIGNOFF OPEN for the receiver (22 of 22 locked rows met, the six new rows open as listed) and SIGNOFF PASS for both core configurations, with every planted fault caught. The runs on 18e5e8f and 5fbe371 were over the 30 minutes that CI aims at. Their CPU time grew on benches that gave the same figures, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
 
-`signoff/pending` holds two rows. The sensitivity stretch row is printed and gates nothing: the model puts the input for a bit error rate of 1e-3 at 11.4 mV at slow against 10 mV (section 4.4). The model bench's decision and noise runs still drive the preamp and the squarer from stand-ins (50 ohm, and vdd in place of the LNA's load coils), while the block benches are fed as in the receiver.
+Beyond the specification the project holds its own rows for the margins that a die needs, in `signoff/dewrx.toml`: the least saturation margin of the chain (`headroom` bench, at least 50 mV in reset, with a held 1 and with a held 0), the leak time constant of the held outputs in the window (`int_charge`, at least 400 ns), the balance of the outputs' extracted wiring (within 2%), the estimated noise of a held 0 (model bench, at most 3 mV), the false-alarm probability of a 0 for the 3-sigma die (at most 1e-9) and the shift of a held 0 under ripple (ripple bench, at most 5 mV). None of them is met yet, and each stands in `signoff/pending` with its figure, together with the planted fault that will guard the headroom row, the sensitivity stretch row and the model bench's stand-in drives. The reference, the LNA's cascodes, the preamp and the comparator were changed for their saturation margin at ss and ff. A redesign of the integrator's stack and of the squarer missed its own rows and broke four locked rows, so it was withdrawn (doc/failures.md, 49 and 50), and the integrator, the squarer and the core layout are those of revision bc1fd1a.
 
 ## 2 Results
 
@@ -72,7 +73,7 @@ The specification holds power-down current at the fast corner and active power a
 
 ### 4.1 Mismatch
 
-`make mismatch` runs decode with 10 and noinput with 20 fixed-seed samples at slow and at fast. The table below gives its run on revision dccdb02 (21 minutes of wall time and 150 minutes of CPU time), and the tt samples of the CI run of section 1. Sigma is the samples' population standard deviation.
+`make mismatch` runs decode with 10 and noinput with 20 fixed-seed samples at slow and at fast. The table below gives its run on revision dccdb02 (21 minutes of wall time and 150 minutes of CPU time), and the tt samples of the CI run of section 1. Sigma is the samples' population standard deviation. It was not rerun on the current revision. On the withdrawn redesign (`signoff sim` of decode and noinput at slow on revision cff2f40, schematic), one of 20 noinput samples read a false 1 and the held 0 spread with a sigma of 18 mV.
 
 | Run | Corner | Correct (fewest) | Weakest 1 | Weakest 0 | S | V_TH (sigma) |
 |---|---|---|---|---|---|---|
@@ -87,7 +88,7 @@ Every sample of every run decoded all 12 symbols. S spreads over the samples mos
 
 ### 4.2 Crossings
 
-`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. The table below gives the main figures of the run on 1296f09.
+`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops, headroom and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. Neither `make crossings` nor `make mismatch` was run on the current revision, whose reference, LNA, preamp and comparator have changed since, because the session's time went to the withdrawn redesign. The table below gives the main figures of the run on 1296f09.
 
 | Crossing | Decode | S / V_TH | Weakest 1 / 0 | Least loop margin | sq_equiv | Power |
 |---|---|---|---|---|---|---|
@@ -147,7 +148,7 @@ The commands below do all the set-up on a fresh machine.
 | `make decode64` | the 64-symbol decode at every corner (section 4.3) |
 | `make ber` | the model bench at every corner, `doc/ber.png` and the table of section 4.4 |
 | `make plots` | the lna and waves benches at every corner, and `doc/lna_gain_s11.png` and `doc/one_zero.png` |
-| `make test` | runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/`, and prints the pending list |
+| `make test` | runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` side by side, prints their logs and the pending list |
 
 `.ci/run` calls `make test`.
 

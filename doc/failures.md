@@ -174,22 +174,30 @@ With the integrator in reset at 0.44 V, a strong-inversion pair (Vsg 0.59 V) lef
 
 The re-centred comparator kept its tail at 17 mV of margin at slow. Its tail now carries 40 uA, twice the bias diode, and its pair is 64/0.13 um, so the pair's Vsg above the preamp's output level falls. The tail has 66 mV at slow and the decision delay at 10 mV held overdrive is 1.5 ns.
 
-## 44 Squarer's quad in triode and its loads the larger share of its noise
+## 44 Squarer's quad in triode and its loads the larger share of its noise (withdrawn)
 
-The quad's drains sat only 0.13 V above its sources, an IR drop of 20 uA on XRC, and the PMOS current-source loads made 42% of the squarer's output noise at 10 MHz. The loads are now rppd to vdd, the quad runs at about 20 uA a device, XRC is 10.5 kohm, and the output level sits one wide XMTC Vsg below vdd, so the stack has room at ss. The conversion gain at slow is 0.92 of tt (0.86 before), but the noise per unit of gain fell only to 0.75 to 0.95 of its old value, because less quad current leaves more of the pair's RF current in the folding nodes' capacitance.
+The quad's drains sat only 0.13 V above its sources, an IR drop of 20 uA on XRC, and the PMOS current-source loads made 42% of the squarer's output noise at 10 MHz. The loads are now rppd to vdd, the quad runs at about 20 uA a device, XRC is 10.5 kohm, and the output level sits one wide XMTC Vsg below vdd, so the stack has room at ss. The conversion gain at slow is 0.92 of tt (0.86 before), but the noise per unit of gain fell only to 0.75 to 0.95 of its old value, because less quad current leaves more of the pair's RF current in the folding nodes' capacitance. The redesign was withdrawn with failure 50.
 
 ## 45 Held 0 moved by supply ripple through the tails
 
 The ripple bench with a ripple-free third copy gave a shift of the held 0 of 12.7 mV at fast and 10.1 mV at slow on revision bc1fd1a. bp followed vdd by only about 88% at the ripple's edges, because XCBP (1 pF) works against bp's capacitance to vss. The tails' current moved by about 6 uA a side while the auto-zeroed sinks held theirs, both outputs ramped in common mode during the window, and the output stack without room turned about a tenth of that into a differential shift. XCBP at 10 pF brought the shift to 3.6 mV in a short deck.
 
-## 46 Threshold current lost with the wider bias diode
+## 46 Threshold current lost with the wider bias diode (withdrawn integrator)
 
 Widening the integrator's bp diode XMB1 to the tails' density lowered the current of XMGI, one 1 um device on bp, from 5 to 1.25 uA, and V_TH fell with it. XMGI is now 4 um, one finger at the diode's density.
 
-## 47 Replica drops that moved with the reference
+## 47 Replica drops that moved with the reference (withdrawn integrator)
 
 The integrator's first replica columns took their drops from the reference current on rppd. That current moves from 0.65 to 1.65 times its typical value over the corners, so the tails were starved at ss and the sinks pushed into triode at ff. The drops now take the threshold loop's Vgs-over-rppd current, which moves far less.
 
 ## 48 Long-window leak measurement outside the stack's room
 
-A leak measured from windows held open for 50 ns ramped out_p by about ten times V_TH / 2 with the 5 ns mode's threshold current, until the sink cascode left saturation, so it measured the stack driven out of its room and not its output resistance.
+A leak measured from windows held open for 50 ns ramped out_p by about ten times V_TH / 2 with the 5 ns mode's threshold current, until the sink cascode left saturation, so it measured the stack driven out of its room and not its output resistance. int_charge now holds the outputs and the sink gates at their held levels through 1e9 H chokes, opens the window, and takes the leak as the small-signal output resistance times the capacitance in the window (78 ns at tt on revision 0eb58d0).
+
+## 49 Integrator redesign that broke four locked rows
+
+The first redesign of the integrator's stack (replica bias columns, split threshold, XMGL on pd, a 5 ns clamp, wider and lower-density stack devices) and of the squarer (rppd loads) was run whole on revision 0eb58d0 (`make signoff`). Its headroom figure was worse than before (-121 mV at slow), its leak 7.8 to 45 ns, and it missed four locked rows that the signed-off receiver met: power-down current 1.165 uA at fast, the wake burst 3 of 4 at slow (the first 1 after wake held 1.42 times the settled 1, so a bias column had not settled), model agreement 20.7% at tt, and the squarer's gain on its extraction (failure 50). In dump its auto-zero still held d1 at the sink's Vgs, below the sink cascode's floor at every size. The integrator, the squarer and the core layout went back to their signed-off revision; the headroom and leak rows stay pending with these attempts.
+
+## 50 Squarer gain lost on its extraction
+
+The squarer with rppd loads gave 198 to 215 mV of equivalent peak on its schematic but 145.5 to 159 mV on its redrawn extraction, against the locked 175 mV. Its loads and its low quad current left the folding nodes' wiring a larger share of the 3.9 GHz pair current. The squarer went back to its PMOS-load design with failure 49.
