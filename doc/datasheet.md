@@ -291,5 +291,5 @@ The items below are not covered by this datasheet's figures, or only in part.
 - The model bench's decision run drives the preamp through 50 ohm and 0.1 pF a side in place of the integrator's held output. Its gain and trip points are static figures that the source hardly sets, and cmp_delay, fed by the integrator, gives trip points within 4% of the model's at tt and within 10% at slow (+/-1.93 against +/-1.86 mV, +/-2.17 against +/-2.00 mV).
 - The squarer's common-mode loop is measured in CI with dump high. The case with the couplings floating was run once outside CI, on an earlier revision.
 - The LNA's coils are lumped models with Q of 10, since the kit has no inductor model, and the LNA is not drawn. Only the squarer and integrator are drawn.
-- A programmable window is not offered. The small-signal leak time constant of the held outputs in the window is 78 ns at tt (int_charge on revision 0eb58d0), which a longer window would need raised to 400 ns.
+- A programmable window is not offered. The small-signal leak time constant of the held outputs in the window is 78, 61 and 25 ns at tt, slow and fast (CI on revision 3485031), which a longer window would need raised to 400 ns.
 - The margins of a die are measured but not met: the headroom bench finds devices of the integrator's stack, the squarer's quad and the preamp's and comparator's decision stages below 50 mV of saturation margin at slow and fast, and the estimated noise of a held 0, its shift under ripple and the false-alarm figure exceed their budgets. The figures stand in `signoff/pending`.

@@ -192,7 +192,7 @@ The integrator's first replica columns took their drops from the reference curre
 
 ## 48 Long-window leak measurement outside the stack's room
 
-A leak measured from windows held open for 50 ns ramped out_p by about ten times V_TH / 2 with the 5 ns mode's threshold current, until the sink cascode left saturation, so it measured the stack driven out of its room and not its output resistance. int_charge now holds the outputs and the sink gates at their held levels through 1e9 H chokes, opens the window, and takes the leak as the small-signal output resistance times the capacitance in the window (78 ns at tt on revision 0eb58d0).
+A leak measured from windows held open for 50 ns ramped out_p by about ten times V_TH / 2 with the 5 ns mode's threshold current, until the sink cascode left saturation, so it measured the stack driven out of its room and not its output resistance. int_charge now holds the outputs and the sink gates at their held levels through 1e9 H chokes, opens the window, and takes the leak as the small-signal output resistance times the capacitance in the window (78, 61 and 25 ns at tt, slow and fast in the CI run of revision 3485031).
 
 ## 49 Integrator redesign that broke four locked rows
 
@@ -201,3 +201,19 @@ The first redesign of the integrator's stack (replica bias columns, split thresh
 ## 50 Squarer gain lost on its extraction
 
 The squarer with rppd loads gave 198 to 215 mV of equivalent peak on its schematic but 145.5 to 159 mV on its redrawn extraction, against the locked 175 mV. Its loads and its low quad current left the folding nodes' wiring a larger share of the 3.9 GHz pair current. The squarer went back to its PMOS-load design with failure 49.
+
+## 51 Loops bench lost the preamp's common-mode loop
+
+The loops bench opens the preamp's common-mode loop at the net named cm. The redesigned preamp first moved its sink gates to a new net, and the bench broke the loop at the resistor midpoint instead. The sink-gate net keeps the name cm, and the midpoint is tap.
+
+## 52 Small-signal leak run without an operating point
+
+int_charge's first small-signal leak run found no operating point, because with the window open and dump low the sink gates float. The sink gates are now held through 1e9 H chokes at their levels in reset, as the outputs are. The first capacitance figure of that run was also twice the real one: the probe puts half its current into each output in opposite phase, so the differential admittance is already one side's.
+
+## 53 Planted faults that no longer applied
+
+After the netlists changed, two fault patches (the threshold switch on the wrong output and the crossed squarer outputs) no longer applied, and a fault that cannot be planted catches nothing. Each patch is now made against the netlist it plants in, and `git apply --check` on every patch was run before CI.
+
+## 54 Model sensitivity search outside the fitted law
+
+With a squarer curvature of -13 per volt squared, the model's held signal turned negative above about 37 mV of input. The sensitivity search started from 200 mV and found no rate of 1e-3 there, so the model bench stopped. The search now stays below the input where the fitted signal stops rising.
