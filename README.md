@@ -30,6 +30,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver'
 | 18e5e8f | datasheet, and cmp_delay.py building its decks from the model bench's, which leaves them as they were | 32 min 57 s | 163 min |
 | 5fbe371 | the model bench's squarer and integrator decks sharing their window drive | 34 min 13 s | 173 min |
 | 3485031 | headroom bench and the rows of the margins of a die, three configurations run side by side, reference, LNA, preamp and comparator changed | 25 min 0 s | 149 min |
+| 5affd32 | pending list and documents only | 24 min 50 s | 149 min |
 
 The run on 3485031 ended SIGNOFF OPEN for the receiver (22 of 22 locked rows met, the six new rows open as listed) and SIGNOFF PASS for both core configurations, with every planted fault caught. The runs on 18e5e8f and 5fbe371 were over the 30 minutes that CI aims at. Their CPU time grew on benches that gave the same figures, and the pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes of it. The later revisions change documents only.
 
