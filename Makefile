@@ -18,9 +18,9 @@ all: rtl
 # ------------------------------------------------------------------------------
 rtl: $(VVP)
 
-$(VVP): rtl/dewrx_seq.sv
+$(VVP): rtl/dewrx_seq.sv verif/dewrx_seq_cosim.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Sequencer flow

@@ -5,7 +5,7 @@
 * pd_assert, ripple_pp, ripple_phase and ripple_split, and includes a pattern
 * file and one view of the sequencer dewrx_seq. With the RTL view it also
 * defines the model dewrx_seq_cosim. It may set ripple_stop, the time at which
-* the ripple fades out over 1 ns.
+* the ripple fades out over 1 ns, and pd_settled.
 
 .param sym_t0       = 2.5n
 .param sym_period   = 40n
@@ -20,16 +20,19 @@
 * ------------------------------------------------------------------------------
 * Only the macro's vdd goes through the 0.5 ohm source; the bench drivers run
 * from their own supply so that their current is not counted. Both supplies
-* ramp up from zero with pd high: the blocks start cold, and the logic simulator
-* sees pd rise, which it needs as an event to reset the sequencer.
+* ramp up from zero with pd high, so the blocks start cold. A deck that sets
+* pd_settled = 1 holds both at vdd from the start instead, and the transient
+* then starts from the operating point in power-down, where every node has
+* settled as after a long power-down.
 .param supply_ramp = 2n
 .param ripple_stop = 1
-Vdd_src vdd_s vdd_rip pwl(0 0 {supply_ramp} {vdd})
+.param pd_settled  = 0
+Vdd_src vdd_s vdd_rip pwl(0 {pd_settled * vdd} {supply_ramp} {vdd})
 Brip    vdd_rip 0 V = {ripple_pp} * (1 - min(max((time - ripple_stop) / 1n, 0), 1))
 +                   * (min(max(ripple_pos(time) / 1n, 0), 1)
 +                      - min(max((ripple_pos(time) - 12.5n) / 1n, 0), 1) - 0.5)
 Rdd     vdd_s vdd 0.5
-Vbench  vbench 0 pwl(0 0 {supply_ramp} {vdd})
+Vbench  vbench 0 pwl(0 {pd_settled * vdd} {supply_ramp} {vdd})
 
 .func ripple_pos(t) { (t - ripple_shift(t)) - 25n * floor((t - ripple_shift(t)) / 25n) }
 .func ripple_shift(t) { ripple_phase + (t >= ripple_split) * 1.25n }

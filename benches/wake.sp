@@ -2,8 +2,8 @@ wake -- four-symbol burst from power-down release
 * ==============================================================================
 * wake.sp -- burst decode straight after power-down release
 * ==============================================================================
-* wake.py runs this deck once for each release phase and burst, replacing the
-* pattern include, pd_release, pat_first and the output name.
+* wake.py runs this deck once for each case, replacing the pattern include,
+* pd_release, pat_first, pd_settled and the output name.
 
 .include $ROOT/benches/rx_harness.spice
 .include $ROOT/tests/cases/burst_one.spice
@@ -17,6 +17,11 @@ wake -- four-symbol burst from power-down release
 .param ripple_pp    = 0
 .param ripple_phase = 0
 .param ripple_split = 1
+.param pd_settled   = 0
+
+* The operating point in power-down holds many nodes by leakage alone, and on
+* the schematic squarer it needed more than the default 100 iterations.
+.option itl1=500
 
 .model dewrx_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dewrx_seq.vvp"] delay=150p
 

@@ -48,8 +48,8 @@ XMO3  ib_lna gate_p vdd    vdd  sg13_lv_pmos w=20u  l=0.5u  ng=10  ; 50 uA for t
 XMO4  so4    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
 XMX4  bp_sq  pd_b   so4    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO4 off in power-down
 XMU4  bp_sq  pd_b   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; pull-up in power-down
-XMO5  so5    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
-XMX5  bp_int pd_b   so5    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO5 off in power-down
+XMO5  so5    gate_n vss    vss  sg13_lv_nmos w=8u   l=1u    ng=4   ; 40 uA, two XMN1 units
+XMX5  bp_int pd_b   so5    vss  sg13_lv_nmos w=4u   l=0.13u ng=1   ; stacks XMO5 off in power-down
 XMU5  bp_int pd_b   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; pull-up in power-down
 XMO6  so6    gate_n vss    vss  sg13_lv_nmos w=4u   l=1u    ng=2   ; 20 uA, matches XMN1
 XMX6  bp_pre pd_b   so6    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; stacks XMO6 off in power-down

@@ -11,7 +11,9 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2   ; 20 uA unit
+* bp takes 40 uA, so it slews from vdd to its level within 50 ns of release
+* at ss against XCBP and the tails' gates.
+XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2   ; 40 uA, two 20 uA units
 XCBP  bp     vdd                cap_cmim     w=26u  l=26u         ; 1 pF holds every PMOS source's Vsg through supply ripple
 XMB2  bn     bn     vss   vss  sg13_lv_nmos w=2u   l=2u    ng=1   ; sink drains near 0.12 (ss) to 0.22 V (ff)
 XMB6  park   bp     vdd   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=4   ; 40 uA keeps the park diode on

@@ -1,9 +1,9 @@
 * ==============================================================================
 * dewrx_seq_cosim.spice -- sequencer RTL through d_cosim
 * ==============================================================================
-* The RTL runs in Icarus. Every deck that includes this file defines the model
-* dewrx_seq_cosim, because the path to the compiled RTL is known only to the
-* deck.
+* The RTL runs in Icarus under verif/dewrx_seq_cosim.sv. Every deck that
+* includes this file defines the model dewrx_seq_cosim, because the path to the
+* compiled RTL is known only to the deck.
 
 .subckt dewrx_seq vdd vss clk sym pd cmp win dump data valid ready
 

@@ -14,12 +14,16 @@
 XMB1  bp     bp     vdd   vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1   ; unit of the p mirrors
 
 * quad gate replica
-* bn carries 20 uA from the reference. The replica sits on the fold-level
-* resistor, so the quad gates track the quad's own Vgs above the folding nodes,
-* and XRC lifts the cascode gates one IR drop above the quad gates.
-XRC   bn     rg     vss        rppd         w=0.5u  l=12u   b=0    ; 6.3 kohm, quad drain room
-XMR   rg     rg     fold  vss  sg13_lv_nmos w=8u    l=0.15u ng=1   ; quad length
-XRR   fold   vss    vss        rppd         w=0.5u  l=24u   b=0    ; 12.5 kohm, fold level near 0.23 V
+* bn carries 20 uA from the reference and XMB4 adds 140 uA. The replica sits
+* on the fold-level resistor, so the quad gates track the quad's own Vgs above
+* the folding nodes, and XRC lifts the cascode gates one IR drop above the quad
+* gates. rg charges the two quad-gate couplings from near vss after every
+* power-down, so the replica runs at 160 uA, where rg settles within 40 ns of
+* release at ss.
+XMB4  bn     bp     vdd   vdd  sg13_lv_pmos w=14u   l=0.5u  ng=7   ; 7 units, 140 uA
+XRC   bn     rg     vss        rppd         w=2u    l=6u    b=0    ; 0.79 kohm, quad drain room
+XMR   rg     rg     fold  vss  sg13_lv_nmos w=64u   l=0.15u ng=8   ; quad length, eight times the unit
+XRR   fold   vss    vss        rppd         w=2u    l=12u   b=0    ; 1.6 kohm, fold level near 0.23 V
 
 * sink mirror
 * XMC holds the diode's drain near the folding-node level, so the sinks keep
@@ -31,8 +35,8 @@ XMC   sd     rg     dx    vss  sg13_lv_nmos w=64u   l=0.15u ng=16  ; near quad d
 XMB2  dx     sd     vss   vss  sg13_lv_nmos w=8u    l=0.15u ng=4   ; 0.4 of a sink
 
 * gate feeds
-XRG1  gq_p   rg     vss        rppd         w=0.5u  l=20u   b=0    ; 10 kohm feed
-XRG2  gq_n   rg     vss        rppd         w=0.5u  l=20u   b=0
+XRG1  gq_p   rg     vss        rppd         w=0.5u  l=5u    b=0    ; 2.6 kohm feed, 2 ns with the coupling
+XRG2  gq_n   rg     vss        rppd         w=0.5u  l=5u    b=0
 XRG3  gp_p   vss    vss        rppd         w=0.5u  l=20u   b=0    ; pair gates at vss for tail room
 XRG4  gp_n   vss    vss        rppd         w=0.5u  l=20u   b=0
 
@@ -50,9 +54,12 @@ XC4   in_n   gp_n              cap_cmim     w=16u   l=16u
 * XMTC closes the output common-mode loop. It takes whatever tail current the
 * sinks leave after the fixed loads, so the quad current stays set by the load
 * ratio. Its gate is kept small because it loads the resistor midpoint, which
-* is the loop's second pole.
-XMT   tail   bp     vdd   vdd  sg13_lv_pmos w=52u   l=0.5u  ng=13  ; 26 units, 0.53 mA
-XMTC  tail   cm     vdd   vdd  sg13_lv_pmos w=12u   l=0.15u ng=3   ; 0.15 mA at tt, output level vdd - Vsg
+* is the loop's second pole. With the outputs above their level, as after
+* power-down, XMTC is off and its share is all that pulls them down through
+* the clamped couplings, so it carries nearly half the tail, far above the
+* sinks' mismatch.
+XMT   tail   bp     vdd   vdd  sg13_lv_pmos w=36u   l=0.5u  ng=9   ; 18 units, 0.36 mA
+XMTC  tail   cm     vdd   vdd  sg13_lv_pmos w=24u   l=0.15u ng=6   ; 0.31 mA at tt, output level vdd - Vsg
 XMP1  f1     gp_p   tail  vdd  sg13_lv_pmos w=24u   l=0.13u ng=8
 XMP2  f2     gp_n   tail  vdd  sg13_lv_pmos w=24u   l=0.13u ng=8
 

@@ -18,12 +18,12 @@ import pya
 # An empty row leaves the next one facing down onto its own channel.
 PLACEMENT = {
     "dewrx_squarer": [
-        ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR"],
+        ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR", "XRC", "XRR.a", "XRR.b"],
         [f"XRL1.{k}" for k in "abcd"]
-        + ["XMPL1", "XMB1", "XMB3", "XMP1", "XMT", "~XMP2", "XMTC", "~XMPL2"]
+        + ["XMPL1", "XMB1", "XMB4", "XMB3", "XMP1", "XMT", "~XMP2", "XMTC", "~XMPL2"]
         + [f"XRL2.{k}" for k in "abcd"],
         [],
-        ["XC3", "XC1", "XRG1", "XRG3", "XRR", "XRC", "XRG4", "XRG2", "XC2", "XC4"],
+        ["XC3", "XC1", "XRG1", "XRG3", "XRG4", "XRG2", "XC2", "XC4"],
     ],
     "dewrx_integrator": [
         ["XMS1", "XMK1", "XMA1", "XMC1", "XMR1", "XMP1", "XMW1", "XMB2", "XRV.a", "XRV.b", "XRV.c", "XRV.d",

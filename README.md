@@ -161,7 +161,7 @@ The folders are listed below.
 |---|---|
 | `ip/` | one SPICE subcircuit for each block, the top level `dewrx_rx.spice`, and the sequencer's two views (`dewrx_seq_cosim.spice` for d_cosim, and the generated gate-level `dewrx_seq_gl.spice`) |
 | `rtl/` | the sequencer |
-| `verif/` | the sequencer's self-checking bench, its reference model and its reset test |
+| `verif/` | the sequencer's self-checking bench, its reference model, its reset test and the wrapper that d_cosim runs |
 | `flow/` | the sequencer's flow script, settings, constraints and netlist converter |
 | `benches/` | ngspice benches, the receiver bench harness, the model bench and the measurement scripts |
 | `model/` | the receiver model and its error-rate curves |

@@ -217,3 +217,15 @@ After the netlists changed, two fault patches (the threshold switch on the wrong
 ## 54 Model sensitivity search outside the fitted law
 
 With a squarer curvature of -13 per volt squared, the model's held signal turned negative above about 37 mV of input. The sensitivity search started from 200 mV and found no rate of 1e-3 there, so the model bench stopped. The search now stays below the input where the fitted signal stops rising.
+
+## 55 Wake figures taken only after a cold power-on
+
+The harness ramped both supplies from zero with pd high and released pd 4 to 9 ns later (failure 2). No node reached its power-down level: the supply ramp coupled the squarer's quad-gate couplings up, so bn_sq stood at 0.8 V at release. After a settled power-down it starts at 0.06 V, and every wake and decode figure about the first symbols had missed that state. The harness's pd_settled = 1 now holds both supplies at vdd from time zero, so the transient starts from the operating point in power-down, and the wake bench's case settled_one and the row wake_settled_mismatch use it. The sequencer still needs a pd edge, so d_cosim runs it under `verif/dewrx_seq_cosim.sv`, which gives pd to the RTL 1 ps late. That operating point did not converge on the schematic squarer within ngspice's default 100 iterations, and the wake deck sets itl1=500.
+
+## 56 First valid symbol lost after a settled power-down
+
+From the settled power-down state at slow, the extracted core held the first 1 of the earliest valid window at 5.2% of the settled 1 and decoded 3 of 4 (`signoff sim signoff/dewrx.toml` with the new case, revision fb47f1d's circuit). The squarer's replica took 20 uA from the reference into about 2 pF of quad-gate coupling behind 10 kohm feeds, so rg needed over 100 ns. Until then the quad was starved, the squarer's outputs stood near 1 V, and their fall dragged the clamp level and the couplings through every dump until the first valid window, whose pair gates were left 40 to 300 mV low. The replica now runs at 160 uA (XMB4 adds 140 uA from bp) with its resistors scaled by 1/8, and the feeds are 2.6 kohm. rg then settles within 40 ns, and the first 1 held 91.9% at slow on the extraction. The integrator's bp, which slews from vdd against XCBP, took about 90 ns with 20 uA and now takes 40 uA (XMB1 and the reference's XMO5 doubled), which brought the schematic case to 99.1%.
+
+## 57 Squarer outputs held high after power-down in a mismatch sample
+
+With failure 56 mended, one of ten fixed-seed samples at slow (`signoff sim signoff/dewrx.toml wake_settled --corner slow --samples 10 --schematic`) still held the first 1 at 20%, and its squarer outputs were still falling 300 ns after release. While the outputs sit above their level XMTC is off, and only its share of the tail pulls them down through the clamped couplings. That share was the difference of the sinks, the fixed tail and the loads, 85 uA at slow, and the sinks' mismatch took most of it in that sample. XMT now gives 18 units (0.36 mA) and XMTC, twice as wide, carries the rest, so the share is nearly half the tail. The same ten samples on the schematic core then held the first 1 at 93.6% or more.
