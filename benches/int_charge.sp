@@ -59,28 +59,36 @@ Xdbuf   dump  dump_s vbench 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Output resistance probe
 * ------------------------------------------------------------------------------
-* For the small-signal run the window is held open, and the outputs and the
-* sink gates are held at their levels in reset through 1e9 H, which is
-* open from 1 kHz up. The series resistors are 1 Tohm in the transients, so
-* the chokes carry nothing. The sink gates float in that state and would
-* leave the operating point undefined.
+* For the small-signal run the window is held open, and the outputs, the
+* sink gates and the pair gates are held at their levels in reset through
+* 1e9 H, which is open from 1 kHz up. The series resistors are 1 Tohm in the
+* transients, so the chokes carry nothing. The sink and pair gates float in
+* that state and would leave the operating point undefined.
 .param ac_hold  = 0
 .param held_p   = 0.5
 .param held_n   = 0.5
 .param held_g1  = 0.3
 .param held_g2  = 0.3
+.param held_c1  = 0.3
+.param held_c2  = 0.3
 Lhp    int_p    hp_l   1e9
 Lhn    int_n    hn_l   1e9
 Lhg1   xint.sg1 hg1_l  1e9
 Lhg2   xint.sg2 hg2_l  1e9
+Lhc1   xint.g_p hc1_l  1e9
+Lhc2   xint.g_n hc2_l  1e9
 Rhp    hp_l     hp_v   {1 + (1 - ac_hold) * 1e12}
 Rhn    hn_l     hn_v   {1 + (1 - ac_hold) * 1e12}
 Rhg1   hg1_l    hg1_v  {1 + (1 - ac_hold) * 1e12}
 Rhg2   hg2_l    hg2_v  {1 + (1 - ac_hold) * 1e12}
+Rhc1   hc1_l    hc1_v  {1 + (1 - ac_hold) * 1e12}
+Rhc2   hc2_l    hc2_v  {1 + (1 - ac_hold) * 1e12}
 Vhp    hp_v     0      {held_p}
 Vhn    hn_v     0      {held_n}
 Vhg1   hg1_v    0      {held_g1}
 Vhg2   hg2_v    0      {held_g2}
+Vhc1   hc1_v    0      {held_c1}
+Vhc2   hc2_v    0      {held_c2}
 Iacp   0      int_p dc 0 ac 0.5
 Iacn   0      int_n dc 0 ac 0.5 180
 
@@ -112,7 +120,7 @@ Xpre   vdd 0 int_p int_n pre_p pre_n bp_pre dewrx_preamp
 Xcmp   vdd 0 pre_p pre_n cmp bp_cmp dewrx_comparator
 
 .control
-save v(int_p) v(int_n) v(xint.park) v(xint.vcl) v(xint.sg1) v(xint.sg2)
+save v(int_p) v(int_n) v(xint.park) v(xint.vcl) v(xint.sg1) v(xint.sg2) v(xint.g_p) v(xint.g_n)
 tran 5p 325n 0 10p
 let vout = v(int_p) - v(int_n)
 let vcm = (v(int_p) + v(int_n)) / 2
@@ -154,6 +162,16 @@ if held_g1_v <= 0 | held_g2_v <= 0
 end
 set held_g1 = "$&held_g1_v"
 set held_g2 = "$&held_g2_v"
+let held_c1_v = -1
+let held_c2_v = -1
+meas tran held_c1_v find v(xint.g_p) at=294.5n
+meas tran held_c2_v find v(xint.g_n) at=294.5n
+if held_c1_v <= 0 | held_c2_v <= 0
+  echo "int_charge: a pair gate level is missing"
+  quit 1
+end
+set held_c1 = "$&held_c1_v"
+set held_c2 = "$&held_c2_v"
 meas tran park_v avg v(xint.park) from=280n to=290n
 meas tran vcl_v avg v(xint.vcl) from=280n to=290n
 if ok = 0
@@ -229,6 +247,8 @@ alterparam held_p = $held_p
 alterparam held_n = $held_n
 alterparam held_g1 = $held_g1
 alterparam held_g2 = $held_g2
+alterparam held_c1 = $held_c1
+alterparam held_c2 = $held_c2
 reset
 save v(int_p) v(int_n)
 ac lin 11 10k 5meg

@@ -588,3 +588,10 @@ covers it; a row of the project's own that is not met stands in
      - Open with D1. The split threshold (I_TH / 2 into out_n, a matched
        I_TH / 2 out of out_p) was part of the withdrawn redesign.
      - ``headroom`` bench's held 0.
+   * - W1
+     - After a settled power-down the first valid 1 held 5% of the settled 1
+       at slow and decoded 3 of 4; every wake bench had started cold.
+     - high
+     - Squarer replica at 160 uA, XMTC nearly half the tail, integrator bp at
+       40 uA (failures 55 to 57).
+     - ``wake`` case ``settled_one``; row ``wake_settled_mismatch``.

@@ -84,10 +84,14 @@ XMK2  out_p  bn     qp    vss  sg13_lv_nmos w=48u   l=0.13u ng=12
 * ------------------------------------------------------------------------------
 * The PMOS loads are current sources and carry the whole quad current. The
 * resistors carry no DC, set the differential gain and the output pole near
-* 1 ns, and their midpoint is the common-mode sense.
+* 1 ns, and their midpoint is the common-mode sense. XCL1 and XCL2 pass the
+* outputs' common mode to XMTC's gate above the midpoint's own pole, which the
+* wide XMTC brings down to a few hundred MHz.
 XMPL1 out_p  bp     vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=4   ; 4 units, 86 uA
 XMPL2 out_n  bp     vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=4
 XRL1  cm     out_p  vss        rppd         w=1u    l=48u   b=0    ; 12.5 kohm, room for the drawn fold wiring
 XRL2  cm     out_n  vss        rppd         w=1u    l=48u   b=0
+XCL1  out_p  cm                cap_cmim     w=6u    l=6u           ; 54 fF, sense zero
+XCL2  out_n  cm                cap_cmim     w=6u    l=6u
 
 .ends dewrx_squarer

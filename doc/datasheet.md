@@ -28,7 +28,7 @@ The macro has the ports below.
 
 | Port | Direction | Description |
 |---|---|---|
-| rf_p, rf_n | input | differential RF input, 100 ohm, DC path to vss through the input coils |
+| rf_p, rf_n | input | differential RF input, 100 ohm, DC path to vss through the input coils. RF figures are taken with 100 fF of pad capacitance from each pin to vss. |
 | clk | input | 200 MHz clock, may run in power-down |
 | sym | input | symbol strobe, high for one clock period at the start of each 40 ns symbol |
 | pd | input | power-down, active high, asserted asynchronously, changes while clk is low |
@@ -50,6 +50,8 @@ Cycles of a symbol count from the clk edge at which sym is sampled high. The tab
 | 5 to 7 | 25 to 40 | 0 | 1 | cmp registered into data at 25 ns, valid pulses, dump |
 
 After pd falls, pd is synchronised in two flip-flops and ready rises 24 clocks later. valid is raised only for windows that open after ready, so the first valid symbol is sampled 140 to 180 ns after release. A missing strobe leaves the sequencer in dump until the next one, and a strobe that arrives early restarts the symbol.
+
+The wake figures start from two states. After a cold power-on, both supplies ramp up in 2 ns with pd high and pd falls 4 to 9 ns later, before any node has reached its power-down level. After a settled power-down, the run starts from the operating point with pd high, where the squarer's quad-gate bias sits near vss and the integrator's bp at vdd. From that state the squarer's replica and the integrator's bp settle within 50 ns of release at slow, and the first valid window opens about 131 ns after release at the earliest.
 
 ## 4 Operating modes
 
