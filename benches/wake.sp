@@ -19,9 +19,10 @@ wake -- four-symbol burst from power-down release
 .param ripple_split = 1
 .param pd_settled   = 0
 
-* The operating point in power-down holds many nodes by leakage alone, and on
-* the schematic squarer it needed more than the default 100 iterations.
-.option itl1=500
+* The operating point in power-down holds many nodes by leakage alone. It
+* needs more than the default 100 iterations, and in some mismatch samples a
+* 1e15 ohm shunt on every node, far below the devices' own leakage.
+.option itl1=500 rshunt=1e15
 
 .model dewrx_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dewrx_seq.vvp"] delay=150p
 

@@ -592,6 +592,6 @@ covers it; a row of the project's own that is not met stands in
      - After a settled power-down the first valid 1 held 5% of the settled 1
        at slow and decoded 3 of 4; every wake bench had started cold.
      - high
-     - Squarer replica at 160 uA, XMTC nearly half the tail, integrator bp at
-       40 uA (failures 55 to 57).
+     - Squarer replica at 160 uA, XMTC a third of the tail, integrator bp at
+       40 uA (failures 55 to 60).
      - ``wake`` case ``settled_one``; row ``wake_settled_mismatch``.

@@ -56,10 +56,11 @@ XC4   in_n   gp_n              cap_cmim     w=16u   l=16u
 * ratio. Its gate is kept small because it loads the resistor midpoint, which
 * is the loop's second pole. With the outputs above their level, as after
 * power-down, XMTC is off and its share is all that pulls them down through
-* the clamped couplings, so it carries nearly half the tail, far above the
-* sinks' mismatch.
-XMT   tail   bp     vdd   vdd  sg13_lv_pmos w=36u   l=0.5u  ng=9   ; 18 units, 0.36 mA
-XMTC  tail   cm     vdd   vdd  sg13_lv_pmos w=24u   l=0.15u ng=6   ; 0.31 mA at tt, output level vdd - Vsg
+* the clamped couplings, so it carries a third of the tail, far above the
+* sinks' mismatch. A wider XMTC would bring the midpoint's pole down onto the
+* loop's crossover.
+XMT   tail   bp     vdd   vdd  sg13_lv_pmos w=44u   l=0.5u  ng=11  ; 22 units, 0.44 mA
+XMTC  tail   cm     vdd   vdd  sg13_lv_pmos w=16u   l=0.15u ng=4   ; 0.23 mA at tt, output level vdd - Vsg
 XMP1  f1     gp_p   tail  vdd  sg13_lv_pmos w=24u   l=0.13u ng=8
 XMP2  f2     gp_n   tail  vdd  sg13_lv_pmos w=24u   l=0.13u ng=8
 
@@ -84,14 +85,10 @@ XMK2  out_p  bn     qp    vss  sg13_lv_nmos w=48u   l=0.13u ng=12
 * ------------------------------------------------------------------------------
 * The PMOS loads are current sources and carry the whole quad current. The
 * resistors carry no DC, set the differential gain and the output pole near
-* 1 ns, and their midpoint is the common-mode sense. XCL1 and XCL2 pass the
-* outputs' common mode to XMTC's gate above the midpoint's own pole, which the
-* wide XMTC brings down to a few hundred MHz.
+* 1 ns, and their midpoint is the common-mode sense.
 XMPL1 out_p  bp     vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=4   ; 4 units, 86 uA
 XMPL2 out_n  bp     vdd   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=4
 XRL1  cm     out_p  vss        rppd         w=1u    l=48u   b=0    ; 12.5 kohm, room for the drawn fold wiring
 XRL2  cm     out_n  vss        rppd         w=1u    l=48u   b=0
-XCL1  out_p  cm                cap_cmim     w=6u    l=6u           ; 54 fF, sense zero
-XCL2  out_n  cm                cap_cmim     w=6u    l=6u
 
 .ends dewrx_squarer

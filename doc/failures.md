@@ -228,12 +228,16 @@ From the settled power-down state at slow, the extracted core held the first 1 o
 
 ## 57 Squarer outputs held high after power-down in a mismatch sample
 
-With failure 56 mended, one of ten fixed-seed samples at slow (`signoff sim signoff/dewrx.toml wake_settled --corner slow --samples 10 --schematic`) still held the first 1 at 20%, and its squarer outputs were still falling 300 ns after release. While the outputs sit above their level XMTC is off, and only its share of the tail pulls them down through the clamped couplings. That share was the difference of the sinks, the fixed tail and the loads, 85 uA at slow, and the sinks' mismatch took most of it in that sample. XMT now gives 18 units (0.36 mA) and XMTC, twice as wide, carries the rest, so the share is nearly half the tail. The same ten samples on the schematic core then held the first 1 at 93.6% or more.
+With failure 56 mended, one of ten fixed-seed samples at slow (`signoff sim signoff/dewrx.toml wake_settled --corner slow --samples 10 --schematic`) still held the first 1 at 20%, and its squarer outputs were still falling 300 ns after release. While the outputs sit above their level XMTC is off, and only its share of the tail pulls them down through the clamped couplings. That share was the difference of the sinks, the fixed tail and the loads, 85 uA at slow, and the sinks' mismatch took most of it in that sample. With XMT at 18 units and XMTC twice as wide, so that XMTC carried nearly half the tail, the same ten samples on the schematic core held the first 1 at 93.6% or more (failure 58 gives the sizes kept).
 
 ## 58 Squarer common-mode loop near its limit with the wide XMTC
 
-The CI run of revision 35e744a failed loop_stability with 43.2 degrees at fast: doubling XMTC for failure 57 doubled the loop's gm and the capacitance at the resistor midpoint, whose pole then sat a few hundred MHz above the crossover. On the schematic the loop had 32.4, 46.0 and 36.7 degrees (fast, slow, tt). Two 54 fF MIM capacitors across the sense resistors (XCL1, XCL2) put a zero over that pole, and the extracted loop then had 80.9, 88.1 and 83.3 degrees.
+The CI run of revision 35e744a failed loop_stability with 43.2 degrees at fast: doubling XMTC for failure 57 doubled the loop's gm and the capacitance at the resistor midpoint, whose pole then sat just above the crossover. Two 54 fF MIMs across the sense resistors gave 80.9 to 88.1 degrees, but they load each output for the differential signal too, and the CI run of revision 80dae27 held 8% less of a 1 at tt than the model (model_agreement 13.7%, against 5.3% before). XMT now gives 22 units (0.44 mA) and XMTC is 16 um wide, so XMTC carries a third of the tail, 1.7 times its earlier share. The extracted loop then had 61.8, 73.4 and 54.7 degrees (tt, slow, fast), the model agreed within 5.5% at tt, and the ten samples at slow held the first 1 after a settled power-down at 88.7% or more.
 
 ## 59 Leak figure taken with the pair gates floating
 
 int_charge's small-signal run holds the window open with dump low, so the couplings' pair-side nodes had no DC path, and the operating point took their level from the solver's path. On revision 35e744a at fast it found none and fell back to a transient operating point (0.93 ns), and with more iterations it gave 10 ns where the unchanged circuit had given 25 ns. The pair gates are now held at their clamped level through chokes as the outputs and sink gates are, and the same circuit before and after this change gave 25.8 and 24.6 ns at tt and 13.5 and 13.9 ns at fast. The earlier leak figures (78, 61 and 25 ns) came from floating gates and are withdrawn.
+
+## 60 Settled operating point lost in one mismatch sample
+
+With failure 58's sizes, the operating point in power-down of one sample of ten at slow did not converge with 500 iterations, and the run stopped. A 1e15 ohm shunt on every node (1 fA per volt, far below the devices' leakage) let it converge, and the wake deck sets it with itl1=500.
