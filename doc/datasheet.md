@@ -74,25 +74,25 @@ Every row of the specification is listed below with its worst figure at each cor
 | noinput: no symbol detected with no input | 12 | 12 | 12 | 12 | extracted |
 | noinput_mismatch: the same, 20 samples at tt | 12 | 12 in every sample | | | extracted |
 | ripple: the pattern with 50 mV, 40 MHz ripple on vdd | 12 | 12 | 12 | 12 | extracted |
-| lna_gain: lowest LNA gain, 3.2 to 4.6 GHz | 10 dB | 13.59 dB | 12.97 dB | 13.81 dB | schematic |
-| lna_s11: highest differential S11, 3.3 to 4.5 GHz | -8 dB | -21.29 dB | -19.52 dB | -15.77 dB | schematic |
-| noise_figure at 4 GHz, estimated from .noise (stretch) | 5 dB | 3.89 dB | 4.24 dB | 3.88 dB | schematic |
-| wake_burst: four-symbol burst after release, fewest of four cases | 4 | 4 | 4 | 4 | extracted |
+| lna_gain: lowest LNA gain, 3.2 to 4.6 GHz | 10 dB | 13.24 dB | 12.71 dB | 13.43 dB | schematic |
+| lna_s11: highest differential S11, 3.3 to 4.5 GHz | -8 dB | -20.46 dB | -20.70 dB | -15.22 dB | schematic |
+| noise_figure at 4 GHz, estimated from .noise (stretch) | 5 dB | 3.92 dB | 4.22 dB | 3.92 dB | schematic |
+| wake_burst: four-symbol burst after release, fewest of five cases | 4 | 4 | 4 | 4 | extracted |
 | wake_time: release to the first correct symbol, longest | 200 ns | 176.6 ns | 176.7 ns | 176.6 ns | extracted |
-| powerdown_current: clk running, sequencer at gate level in reset | 1 uA | | | 0.893 uA | extracted |
-| active_power while decoding | 15 mW | 10.36 mW | | | extracted |
+| powerdown_current: clk running, sequencer at gate level in reset | 1 uA | | | 0.953 uA | extracted |
+| active_power while decoding | 15 mW | 10.34 mW | | | extracted |
 | bias_startup: lowest reference current after a supply ramp or release | 90 % | 100.0 % | 100.0 % | 100.0 % | schematic |
-| bias_stability: settling within 1% after a 1 ns kick | 50 ns | 10.6 ns | 14.3 ns | 8.0 ns | schematic |
-| loop_stability: least phase margin of the local loops | 45 deg | 75.8 deg | 68.5 deg | 76.8 deg | extracted |
-| model_agreement: model against transistors, held 1 at 20 mV | 15 % | 6.45 % | | | model |
-| sensitivity at a bit error rate of 1e-3, 3-sigma die (stretch) | 10 mV | 9.14 mV | 11.44 mV (missed) | 8.70 mV | model |
+| bias_stability: settling within 1% after a 1 ns kick | 50 ns | 10.5 ns | 14.0 ns | 7.8 ns | schematic |
+| loop_stability: least phase margin of the local loops | 45 deg | 47.8 deg | 49.0 deg | 48.0 deg | extracted |
+| model_agreement: model against transistors, held 1 at 20 mV | 15 % | 5.53 % | | | model |
+| sensitivity at a bit error rate of 1e-3, 3-sigma die (stretch) | 10 mV | 9.59 mV | 12.09 mV (missed) | 9.28 mV | model |
 | sequencer_bench: mismatches against the reference model | 0 | 0 | | | RTL |
 | sequencer_bench_checked: checks made | 1000 | 74746 | | | RTL |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | | | RTL |
 | sequencer_routed: violations after the stock flow | 0 | 0 | | | layout |
 | sequencer_slack_slow, sequencer_slack_fast: worst slack at 200 MHz, 5% derate | 0 ns | 0.312 ns (slow Liberty), 0.126 ns (fast Liberty) | | | layout |
 
-The figures come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision dccdb02, which ended SIGNOFF PASS, with the planted model fault (the squarer's outputs crossed into the integrator) caught by the model_agreement row at 178.5% and the planted logic fault (cmp sampled on the edge that closes the window) caught by the sequencer bench with 5671 mismatches. The sequencer's rows have no process corner and are printed at tt. The two core configurations of the same run ended SIGNOFF PASS: the squarer's equivalent peak for 100 mV RF peak was 299.7, 248.6 and 300.6 mV (at least 175 mV), the integrator's V_TH 45.5, 42.3 and 37.1 mV (27 to 65 mV), and their planted faults were caught by LVS and by the threshold row.
+The figures come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision a38669d, which ended SIGNOFF OPEN with every locked row met and the project's margin rows pending, with the planted model fault (the squarer's outputs crossed into the integrator) caught by the model_agreement row at 175.5% and the planted logic fault (cmp sampled on the edge that closes the window) caught by the sequencer bench with 5671 mismatches. The wake rows take the worst of five cases: bursts opening on a 1 and on a 0 at the earliest and the latest release phase after a cold power-on, and the burst 1 0 1 1 in the earliest window after a settled power-down (section 3). The sequencer's rows have no process corner and are printed at tt. The two core configurations of the same run ended SIGNOFF PASS: the squarer's equivalent peak for 100 mV RF peak was 284.7, 234.0 and 283.4 mV (at least 175 mV), the integrator's V_TH 47.9, 44.9 and 40.0 mV (27 to 65 mV), and their planted faults were caught by LVS and by the threshold row.
 
 The specification holds power-down current at the fast corner and active power at the typical corner only. Noise figures are estimates from .noise, because ngspice's devices are silent in transient.
 
@@ -102,27 +102,30 @@ The decode bench prints S (the settled held 1 plus V_TH) and V_TH (minus the set
 
 | Figure | Bench | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| S, 20 mV pulse | decode | 120 mV or more | 303.9 mV | 168.3 mV | 321.6 mV |
-| V_TH | decode | 27 to 65 mV | 45.1 mV | 41.5 mV | 36.9 mV |
-| First 1 after release against the settled 1 | decode | 95 % or more | 99.8 % | 99.0 % | 99.9 % |
-| First 1 against the burst's last 1, least of four cases | wake | 95 % or more | 99.4 % | 96.0 % | 99.5 % |
-| Weakest 1 and weakest 0 | decode | | 258.4 / 45.1 mV | 125.5 / 41.5 mV | 284.4 / 36.9 mV |
-| Weakest 0 | noinput | | 45.1 mV | 41.5 mV | 36.9 mV |
-| Weakest 1 and weakest 0 over both ripple phases | ripple | | 229.2 / 43.4 mV | 93.4 / 31.2 mV | 196.0 / 24.3 mV |
+| S, 20 mV pulse | decode | 120 mV or more | 275.8 mV | 160.4 mV | 294.5 mV |
+| V_TH | decode | 27 to 65 mV | 47.6 mV | 44.0 mV | 39.7 mV |
+| First 1 after a cold power-on against the settled 1 | decode | 95 % or more | 100.0 % | 100.0 % | 100.0 % |
+| First 1 against the burst's last 1, least of five cases | wake | 95 % or more | 99.9 % | 98.0 % | 100.0 % |
+| The same after a settled power-down, 10 samples | wake_settled | 95 % or more | | 88.7 to 99.5 % | |
+| Weakest 1 and weakest 0 | decode | | 228.2 / 47.6 mV | 116.4 / 43.9 mV | 254.8 / 39.6 mV |
+| Weakest 0 | noinput | | 47.6 mV | 43.8 mV | 39.7 mV |
+| Weakest 1 and weakest 0 over both ripple phases | ripple | | 202.8 / 45.4 mV | 87.6 / 32.1 mV | 174.1 / 26.4 mV |
 
-The offset's sigma is taken as the spread of the held 0, which carries every offset of the decision path and no signal. Over the tt samples of the same CI run it is 1.2 mV (decode) and 1.5 mV (noinput), and over the samples of section 6 at slow and fast at most 2.2 mV. With 3 sigma of 6.5 mV, S - V_TH - 3 sigma is at least 120 mV and V_TH - 3 sigma at least 30 mV at every corner, against 40 and 15 mV. Under ripple the weakest 0 less 3 sigma is 17.8 mV at fast.
+The offset's sigma is taken as the spread of the held 0, which carries every offset of the decision path and no signal. Over the tt samples of the same CI run it is 1.3 mV (decode) and 1.4 mV (noinput), and over the samples of section 6 at slow and fast at most 2.2 mV. With 3 sigma of 6.5 mV, S - V_TH - 3 sigma is at least 110 mV and V_TH - 3 sigma at least 33 mV at every corner, against 40 and 15 mV. Under ripple the weakest 0 less 3 sigma is 19.9 mV at fast.
+
+After a settled power-down the first 1 of the earliest valid window held 99.9, 98.0 and 100.0% of the burst's last 1 on the nominal die. Over the ten samples at slow it held 88.7% at the least, below the 95% that this figure aims at, and every sample decoded the burst.
 
 ### 5.2 Local loops
 
-The loops bench builds the receiver's analog chain from the top level's own lines, with win low and dump high, opens each loop at the gates that it drives, and injects a voltage and then a current there. The table below gives each loop's phase margin from the same CI run.
+The loops bench builds the receiver's analog chain from the top level's own lines, with win low and dump high, opens each loop at the gates that it drives, and injects a voltage and then a current there. The table below gives each loop's phase margin from the CI run of revision a38669d. The preamp's common-mode loop has the least margin, 2.8 to 4.0 degrees above the 45 degree limit.
 
 | Loop | Opened at | tt | slow | fast |
 |---|---|---|---|---|
-| Squarer output common mode | XMTC gate (cm) | 85.9 deg | 100.1 deg | 76.8 deg |
-| Preamp common mode | sink gates (cm) | 78.4 deg | 77.3 deg | 79.6 deg |
-| Integrator auto-zero, dump high | XMS1 gate (sg1) | 75.8 deg | 68.5 deg | 77.5 deg |
-| Threshold Vgs over rppd | XMG2 gate (tx) | 91.9 deg | 92.4 deg | 92.0 deg |
-| LNA bias replica | XM5 gate (ib) | 146.7 deg | 149.1 deg | 142.3 deg |
+| Squarer output common mode | XMTC gate (cm) | 61.8 deg | 73.4 deg | 54.7 deg |
+| Preamp common mode | sink gates (cm) | 47.8 deg | 49.0 deg | 48.0 deg |
+| Integrator auto-zero, dump high | XMS1 gate (sg1) | 75.7 deg | 68.2 deg | 77.3 deg |
+| Threshold Vgs over rppd | XMG2 gate (tx) | 91.7 deg | 92.4 deg | 91.8 deg |
+| LNA bias replica | XM5 gate (ib) | 145.4 deg | 151.3 deg | 140.5 deg |
 
 ### 5.3 Block benches
 
@@ -149,7 +152,7 @@ The integrator's output leak is measured on the difference of a 1 and a 0 whose 
 
 ## 6 Mismatch and crossings
 
-The locked mismatch rows run at tt in CI with fixed seeds (decode with 10 samples, noinput with 20). `make mismatch` runs the same benches at slow and fast. The table below gives its run on revision dccdb02 and the tt samples of the CI run of section 5.
+The locked mismatch rows run at tt in CI with fixed seeds (decode with 10 samples, noinput with 20), and the project's row wake_settled_mismatch runs the wake from a settled power-down with 10 samples at slow. `make mismatch` runs decode and noinput at slow and fast. The table below gives its run on revision dccdb02 and the tt samples of the CI run of section 5.
 
 | Run | Corner | Correct, fewest | Weakest 1 | Weakest 0 | V_TH sigma |
 |---|---|---|---|---|---|
@@ -157,10 +160,11 @@ The locked mismatch rows run at tt in CI with fixed seeds (decode with 10 sample
 | decode, 10 samples, `make mismatch` | fast | 12 | 270.0 mV | 34.5 mV | 1.76 mV |
 | noinput, 20 samples, `make mismatch` | slow | 12 | | 36.4 mV | 2.07 mV |
 | noinput, 20 samples, `make mismatch` | fast | 12 | | 32.6 mV | 1.96 mV |
-| decode, 10 samples, CI | tt | 12 | 227.9 mV | 44.3 mV | 1.22 mV |
-| noinput, 20 samples, CI | tt | 12 | | 41.8 mV | 1.47 mV |
+| decode, 10 samples, CI | tt | 12 | 203.4 mV | 46.3 mV | 1.28 mV |
+| noinput, 20 samples, CI | tt | 12 | | 45.4 mV | 1.40 mV |
+| wake after a settled power-down, 10 samples, CI | slow | 4 of 4 | | | |
 
-In one sample at slow the first 1 after release held 93.9% of the settled 1, below the 95% that the decode bench's first-1 figure aims at. Every sample still held its weakest 1 at 96.9 mV or more.
+Every decode and noinput run starts from a cold power-on. In one sample of `make mismatch` at slow the first 1 after release held 93.9% of the settled 1, below the 95% that the decode bench's first-1 figure aims at, and every sample still held its weakest 1 at 96.9 mV or more. After a settled power-down the first 1 of the earliest valid window held 88.7 to 99.5% of the burst's last 1 over the ten samples at slow.
 
 The crossings that the corners leave out (ss at 1.32 V and 0 C, ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, and each extreme with the passives at the other extreme) ran once through `make crossings`, on revision 1296f09. Every bench ran and every row was met at every crossing except the threshold loop at ss with bcs passives, which had no gain. The threshold's reference device was changed for it (failures 31 and 32), and the loops bench at that crossing then gave 61.8 degrees at the least loop. The crossings were not repeated on later revisions. The table below gives the main figures of that run.
 
@@ -250,7 +254,7 @@ The floors at tt and fast come from 0s read as 1. There V_TH, less 3 sigma of of
 
 ## 8 Sequencer
 
-The sequencer (`rtl/dewrx_seq.sv`) is a synchronous machine with an asynchronous reset from pd. Its RTL runs in every receiver bench through d_cosim on Icarus, and the flow's gate-level netlist runs on the kit's cells in the pdown bench, held in reset. The table below gives its own benches and flow, from the CI run of section 5.
+The sequencer (`rtl/dewrx_seq.sv`) is a synchronous machine with an asynchronous reset from pd. Its RTL runs in every receiver bench through d_cosim on Icarus, under `verif/dewrx_seq_cosim.sv`, which hands pd to the RTL 1 ps late so that a run starting in power-down resets the flip-flops as their level-sensitive reset would. The flow's gate-level netlist runs on the kit's cells in the pdown bench, held in reset. The table below gives its own benches and flow, from the CI run of section 5.
 
 | Figure | Bench | Limit | Value |
 |---|---|---|---|
@@ -271,9 +275,9 @@ The squarer and integrator are drawn by `layout/core.py` from the kit's device c
 
 | Cell | Size | Area | DRC | LVS |
 |---|---|---|---|---|
-| dewrx_squarer | 101.0 x 73.5 um | 7425 um2 | 0 errors | match |
+| dewrx_squarer | 96.4 x 75.1 um | 7241 um2 | 0 errors | match |
 | dewrx_integrator | 210.3 x 106.0 um | 22284 um2 | 0 errors | match |
-| Core | | 29709 um2, against 30000 um2 | | |
+| Core | | 29525 um2, against 30000 um2 | | |
 
 The integrator's Gm pair is drawn ABBA with a tied-off dummy at each end. Each integrating capacitor is two 4 x 8 um units, placed ABBA about the degeneration resistor, so the two sides share one centroid. The held nets (outputs, sink gates, pair gates and drains) run between vss shields, and their risers keep 1.5 um from every other net. The squarer's quad, pair, sinks and cascodes are mirror-symmetric. The auto-zero and coupling capacitors are single plates, because each auto-zero capacitor holds its own sink's sample and a 1% difference between the couplings moves the passed share by 0.05%.
 

@@ -224,7 +224,7 @@ The harness ramped both supplies from zero with pd high and released pd 4 to 9 n
 
 ## 56 First valid symbol lost after a settled power-down
 
-From the settled power-down state at slow, the extracted core held the first 1 of the earliest valid window at 5.2% of the settled 1 and decoded 3 of 4 (`signoff sim signoff/dewrx.toml` with the new case, revision fb47f1d's circuit). The squarer's replica took 20 uA from the reference into about 2 pF of quad-gate coupling behind 10 kohm feeds, so rg needed over 100 ns. Until then the quad was starved, the squarer's outputs stood near 1 V, and their fall dragged the clamp level and the couplings through every dump until the first valid window, whose pair gates were left 40 to 300 mV low. The replica now runs at 160 uA (XMB4 adds 140 uA from bp) with its resistors scaled by 1/8, and the feeds are 2.6 kohm. rg then settles within 40 ns, and the first 1 held 91.9% at slow on the extraction. The integrator's bp, which slews from vdd against XCBP, took about 90 ns with 20 uA and now takes 40 uA (XMB1 and the reference's XMO5 doubled), which brought the schematic case to 99.1%.
+From the settled power-down state at slow, the extracted core held the first 1 of the earliest valid window at 5.2% of the settled 1 and decoded 3 of 4 (`signoff sim signoff/dewrx.toml` with the new case, revision fb47f1d's circuit). The squarer's replica took 20 uA from the reference into about 2 pF of quad-gate coupling behind 10 kohm feeds, so rg needed over 100 ns. Until then the quad was starved, the squarer's outputs stood near 1 V, and their fall dragged the clamp level and the couplings through every dump until the first valid window, whose pair gates were left 40 to 300 mV low. The replica now runs at 160 uA (XMB4 adds 140 uA from bp) with its resistors scaled by 1/8, and the feeds are 2.6 kohm. rg then settles within 40 ns, and the first 1 held 91.9% at slow on the extraction. The shorter feeds load the LNA's output a little more, and its least gain at slow fell from 13.0 to 12.7 dB (CI run of revision a38669d). The integrator's bp, which slews from vdd against XCBP, took about 90 ns with 20 uA and now takes 40 uA (XMB1 and the reference's XMO5 doubled), which brought the schematic case to 99.1%.
 
 ## 57 Squarer outputs held high after power-down in a mismatch sample
 
