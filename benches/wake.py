@@ -79,7 +79,7 @@ def main():
             return 1
 
     args = ["wake", "--stop-ns", str(STOP_NS)]
-    for name, release_ns, first, pattern, settled in chosen:
+    for name, release_ns, first, pattern, _ in chosen:
         args += ["--table", f"{name}.dat", "--pattern", str(root / pattern),
                  "--release-ns", str(release_ns), "--first", str(first)]
     return rxmeasure.main(args)

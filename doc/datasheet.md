@@ -51,7 +51,7 @@ Cycles of a symbol count from the clk edge at which sym is sampled high. The tab
 
 After pd falls, pd is synchronised in two flip-flops and ready rises 24 clocks later. valid is raised only for windows that open after ready, so the first valid symbol is sampled 140 to 180 ns after release. A missing strobe leaves the sequencer in dump until the next one, and a strobe that arrives early restarts the symbol.
 
-The wake figures start from two states. After a cold power-on, both supplies ramp up in 2 ns with pd high and pd falls 4 to 9 ns later, before any node has reached its power-down level. After a settled power-down, the run starts from the operating point with pd high, where the squarer's quad-gate bias sits near vss and the integrator's bp at vdd. From that state the squarer's replica and the integrator's bp settle within 50 ns of release at slow, and the first valid window opens about 131 ns after release at the earliest.
+The wake figures start from two states. After a cold power-on, both supplies ramp up in 2 ns with pd high and pd falls 4 to 9 ns later, before any node has reached its power-down level. After a settled power-down, the run starts from the operating point with pd high, where the squarer's quad-gate bias sits near vss and the integrator's bp at vdd. From either state the first valid window opens about 131 ns after release at the earliest.
 
 ## 4 Operating modes
 

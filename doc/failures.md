@@ -224,7 +224,7 @@ The harness ramped both supplies from zero with pd high and released pd 4 to 9 n
 
 ## 56 First valid symbol lost after a settled power-down
 
-From the settled power-down state at slow, the extracted core held the first 1 of the earliest valid window at 5.2% of the settled 1 and decoded 3 of 4 (`signoff sim signoff/dewrx.toml` with the new case, revision fb47f1d's circuit). The squarer's replica took 20 uA from the reference into about 2 pF of quad-gate coupling behind 10 kohm feeds, so rg needed over 100 ns. Until then the quad was starved, the squarer's outputs stood near 1 V, and their fall dragged the clamp level and the couplings through every dump until the first valid window, whose pair gates were left 40 to 300 mV low. The replica now runs at 160 uA (XMB4 adds 140 uA from bp) with its resistors scaled by 1/8, and the feeds are 2.6 kohm. rg then settles within 40 ns, and the first 1 held 91.9% at slow on the extraction. The shorter feeds load the LNA's output a little more, and its least gain at slow fell from 13.0 to 12.7 dB (CI run of revision a38669d). The integrator's bp, which slews from vdd against XCBP, took about 90 ns with 20 uA and now takes 40 uA (XMB1 and the reference's XMO5 doubled), which brought the schematic case to 99.1%.
+From the settled power-down state at slow, the extracted core held the first 1 of the earliest valid window at 5.2% of the settled 1 and decoded 3 of 4 (`signoff sim signoff/dewrx.toml` with the new case, revision fb47f1d's circuit). The squarer's replica took 20 uA from the reference into about 2 pF of quad-gate coupling behind 10 kohm feeds, so rg needed over 100 ns. Until then the quad was starved, the squarer's outputs stood near 1 V, and their fall dragged the clamp level and the couplings through every dump until the first valid window, whose pair gates were left 40 to 300 mV low. The replica now runs at 160 uA (XMB4 adds 140 uA from bp) with its resistors scaled by 1/8, and the feeds are 2.6 kohm. rg then settles within 40 ns, and the first 1 held 91.9% at slow on the extraction (`signoff sim signoff/dewrx.toml wake --corner slow` on the working tree before revision 35e744a, with the squarer changed and the integrator not). The shorter feeds load the LNA's output a little more, and its least gain at slow fell from 13.0 to 12.7 dB (CI run of revision a38669d). The integrator's bp, which slews from vdd against XCBP, took about 90 ns with 20 uA and now takes 40 uA (XMB1 and the reference's XMO5 doubled), which brought the case on the schematic squarer and integrator to 99.1% at slow in a deck outside signoff on that working tree.
 
 ## 57 Squarer outputs held high after power-down in a mismatch sample
 
@@ -232,11 +232,11 @@ With failure 56 mended, one of ten fixed-seed samples at slow (`signoff sim sign
 
 ## 58 Squarer common-mode loop near its limit with the wide XMTC
 
-The CI run of revision 35e744a failed loop_stability with 43.2 degrees at fast: doubling XMTC for failure 57 doubled the loop's gm and the capacitance at the resistor midpoint, whose pole then sat just above the crossover. Two 54 fF MIMs across the sense resistors gave 80.9 to 88.1 degrees, but they load each output for the differential signal too, and the CI run of revision 80dae27 held 8% less of a 1 at tt than the model (model_agreement 13.7%, against 5.3% before). XMT now gives 22 units (0.44 mA) and XMTC is 16 um wide, so XMTC carries a third of the tail, 1.7 times its earlier share. The extracted loop then had 61.8, 73.4 and 54.7 degrees (tt, slow, fast), the model agreed within 5.5% at tt, and the ten samples at slow held the first 1 after a settled power-down at 88.7% or more.
+The CI run of revision 35e744a failed loop_stability with 43.2 degrees at fast: doubling XMTC for failure 57 doubled the loop's gm and the capacitance at the resistor midpoint, whose pole then sat just above the crossover. Two 54 fF MIMs across the sense resistors gave 80.9 to 88.1 degrees, but they load each output for the differential signal too, and the CI run of revision 80dae27 held 8% less of a 1 at tt than the model (model_agreement 13.7%, against 5.3% in the CI run of revision 35e744a). XMT now gives 22 units (0.44 mA) and XMTC is 16 um wide, so XMTC carries a third of the tail, 1.7 times its earlier share. In the CI run of revision a38669d the extracted loop then had 61.8, 73.4 and 54.7 degrees (tt, slow, fast), the model agreed within 5.5% at tt, and the ten samples at slow held the first 1 after a settled power-down at 88.7% or more.
 
 ## 59 Leak figure taken with the pair gates floating
 
-int_charge's small-signal run holds the window open with dump low, so the couplings' pair-side nodes had no DC path, and the operating point took their level from the solver's path. On revision 35e744a at fast it found none and fell back to a transient operating point (0.93 ns), and with more iterations it gave 10 ns where the unchanged circuit had given 25 ns. The pair gates are now held at their clamped level through chokes as the outputs and sink gates are, and the same circuit before and after this change gave 25.8 and 24.6 ns at tt and 13.5 and 13.9 ns at fast. The earlier leak figures (78, 61 and 25 ns) came from floating gates and are withdrawn.
+int_charge's small-signal run holds the window open with dump low, so the couplings' pair-side nodes had no DC path, and the operating point took their level from the solver's path. On revision 35e744a at fast it found none and fell back to a transient operating point (0.93 ns), and with more iterations it gave 10 ns where the unchanged circuit had given 25 ns. The pair gates are now held at their clamped level through chokes as the outputs and sink gates are, and `signoff sim signoff/dewrx.toml int_charge` with the pairs held gave 25.8 and 24.6 ns at tt and 13.5 and 13.9 ns at fast on revision fb47f1d's circuit and on that of 80dae27. The earlier leak figures (78, 61 and 25 ns) came from floating gates and are withdrawn.
 
 ## 60 Settled operating point lost in one mismatch sample
 
