@@ -9,6 +9,13 @@ other block loads the opened one as in the receiver. Each loop is opened by
 moving the gates of the named devices to a new net and joining the two nets
 through a zero-volt probe, so the operating point does not move.
 
+The squarer's common-mode loop runs in two states every symbol: with the
+integrator's couplings clamped (dump high) and with the clamp open (dump low,
+15 of every 40 ns), where the couplings reach only the pair gates in series.
+It is measured in both. With dump low the integrator's pair gates, sink
+gates and outputs float, so they are held at their levels with dump high
+through 1e9 H, which is open from 1 kHz up.
+
 Two AC runs per loop (Middlebrook's double injection) give the return ratio
 whatever the impedances on either side of the probe:
 
@@ -25,14 +32,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-# name, subcircuit, net whose MOS gates are moved to the far side of the probe
+# name, subcircuit, net whose MOS gates are moved to the far side of the
+# probe, dump level (1 high: couplings clamped, 0 low: clamp open)
 LOOPS = [
-    ("squarer_cm",  "dewrx_squarer",    "cm"),
-    ("preamp_cm",   "dewrx_preamp",     "cm"),
-    ("autozero",    "dewrx_integrator", "sg1"),
-    ("threshold",   "dewrx_integrator", "tx"),
-    ("lna_replica", "dewrx_lna",        "ib"),
+    ("squarer_cm",      "dewrx_squarer",    "cm",  1),
+    ("squarer_cm_open", "dewrx_squarer",    "cm",  0),
+    ("preamp_cm",       "dewrx_preamp",     "cm",  1),
+    ("autozero",        "dewrx_integrator", "sg1", 1),
+    ("threshold",       "dewrx_integrator", "tx",  1),
+    ("lna_replica",     "dewrx_lna",        "ib",  1),
 ]
+# nodes that float with win and dump low, held at their levels with dump high
+HELD = ["int_p", "int_n", "xint.g_p", "xint.g_n", "xint.sg1", "xint.sg2"]
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 INSTANCES = {"dewrx_bias": "xbias", "dewrx_lna": "xlna", "dewrx_squarer": "xsq",
              "dewrx_integrator": "xint", "dewrx_preamp": "xpre", "dewrx_comparator": "xcmp"}
@@ -157,53 +168,94 @@ def read_ac(path, count):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def loop_deck(header, netlist, chain, name, subckt, net, injection):
-    instance = INSTANCES[subckt]
-    inj_v, inj_i = (1, 0) if injection == "v" else (0, 1)
-    probes = (f"v({instance}.{net}_j) v({instance}.{net}_brk) "
-              f"i(v.{instance}.vbrk_d) i(v.{instance}.vbrk_l)")
-    return f"""loops -- {name}, {injection} injection
-.include {header}
-.include {netlist}
-.param inj_v = {inj_v}
-.param inj_i = {inj_i}
-
+SOURCES = """
 Vss   vss   0 0
 Vdd   vdd   0 {{vdd}}
 Vpd   pd    0 0
 Vpdb  pd_b  0 {{vdd}}
 Vwin  win_l  0 0
-Vdump dump_l 0 {{vdd}}
+Vdump dump_l 0 {dump}
 Rwin  win_l  win  100
 Rdump dump_l dump 100
 Rsp   rf_p  0 50
 Rsn   rf_n  0 50
 Cpp   rf_p  0 100f
 Cpn   rf_n  0 100f
-
-{chain}
-.control
-set wr_vecnames
-ac dec 20 1k 100g
-wrdata {name}_{injection}.dat {probes}
-.endc
-.end
 """
 
 
-def run_loop(folder, header, netlist_text, chain, name, subckt, net):
+def receiver_deck(title, header, netlist, chain, dump, held, control, params=""):
+    """The chain with its pins set, the held nodes tied through 1e9 H."""
+    holds = []
+    for k, (node, level) in enumerate(held.items()):
+        holds += [f"Lheld{k} {node} held{k}_l 1e9",
+                  f"Rheld{k} held{k}_l held{k}_v 1",
+                  f"Vheld{k} held{k}_v 0 {level:.6g}"]
+    sources = SOURCES.format(dump="{vdd}" if dump else "0")
+    return (f"{title}\n.include {header}\n.include {netlist}\n{params}{sources}"
+            + "\n".join(holds) + f"\n\n{chain}\n.control\n{control}\n.endc\n.end\n")
+
+
+def run_deck(folder, deck):
+    """Run one deck in folder and return its log, or raise on any failure."""
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^Error|aborted|doAnalyses", text, re.M | re.I):
+        raise LoopError(f"ngspice failed on {Path(deck).name}; see {log}")
+    return text
+
+
+def parse_held(text):
+    """The 'held NODE VALUE' lines of a log: every HELD node once, numeric."""
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["held"]:
+            continue
+        if len(words) != 3 or words[1] not in HELD or words[1] in levels:
+            raise LoopError(f"unreadable held level: {line.strip()}")
+        try:
+            levels[words[1]] = float(words[2])
+        except ValueError as error:
+            raise LoopError(f"unreadable held level: {line.strip()}") from error
+    missing = [node for node in HELD if node not in levels]
+    if missing:
+        raise LoopError(f"no held level for {' '.join(missing)}")
+    return levels
+
+
+def held_levels(folder, header, netlist, chain):
+    """Levels of the HELD nodes with dump high, from one operating point."""
+    control = ["op"] + [f"let held{k} = v({node})" for k, node in enumerate(HELD)]
+    control += [f'echo "held {node} $&held{k}"' for k, node in enumerate(HELD)]
+    deck = folder / "held_op.sp"
+    deck.write_text(receiver_deck("loops -- levels with dump high", header, netlist, chain,
+                                  1, {}, "\n".join(control)))
+    return parse_held(run_deck(folder, deck))
+
+
+def loop_deck(header, netlist, chain, name, subckt, net, injection, dump=1, held=None):
+    instance = INSTANCES[subckt]
+    inj_v, inj_i = (1, 0) if injection == "v" else (0, 1)
+    probes = (f"v({instance}.{net}_j) v({instance}.{net}_brk) "
+              f"i(v.{instance}.vbrk_d) i(v.{instance}.vbrk_l)")
+    control = f"set wr_vecnames\nac dec 20 1k 100g\nwrdata {name}_{injection}.dat {probes}"
+    params = f".param inj_v = {inj_v}\n.param inj_i = {inj_i}\n"
+    return receiver_deck(f"loops -- {name}, {injection} injection", header, netlist, chain,
+                         dump, held or {}, control, params)
+
+
+def run_loop(folder, header, netlist_text, chain, name, subckt, net, dump=1, held=None):
     netlist = folder / f"{name}.net"
     netlist.write_text(open_loop(netlist_text, subckt, net))
     for injection in ("v", "i"):
         deck = folder / f"{name}_{injection}.sp"
-        deck.write_text(loop_deck(header, netlist.name, chain, name, subckt, net, injection))
-        log = folder / f"{name}_{injection}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"^Error|aborted|doAnalyses", text, re.M | re.I):
-            raise LoopError(f"ngspice failed on {deck.name}; see {log}")
+        deck.write_text(loop_deck(header, netlist.name, chain, name, subckt, net, injection,
+                                  dump, held))
+        run_deck(folder, deck)
     # A port's own net has no inner name, so the driver side is read as the
     # junction plus the one volt injected across the probe.
     freqs, (junction, gates, _, _) = read_ac(folder / f"{name}_v.dat", 4)
@@ -232,9 +284,13 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         chain = receiver_chain(root / "ip" / "dewrx_rx.spice")
+        netlist = folder / "chain.net"
+        netlist.write_text(netlist_text)
+        held = held_levels(folder, header, netlist.name, chain)
         margins = []
-        for name, subckt, net in LOOPS:
-            crossing, margin = run_loop(folder, header, netlist_text, chain, name, subckt, net)
+        for name, subckt, net, dump in LOOPS:
+            crossing, margin = run_loop(folder, header, netlist_text, chain, name, subckt, net,
+                                        dump, None if dump else held)
             margins.append((name, crossing, margin))
     except (LoopError, KeyError, OSError) as error:
         print(f"loops: {error}", file=sys.stderr)

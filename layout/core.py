@@ -20,7 +20,7 @@ PLACEMENT = {
     "dewrx_squarer": [
         ["XMC", "XMK1", "XMS1", "XMQ1", "XMQ2", "~XMQ3", "~XMQ4", "~XMS2", "~XMK2", "XMB2", "XMR", "XRC", "XRR.a", "XRR.b"],
         [f"XRL1.{k}" for k in "abcd"]
-        + ["XMPL1", "XMB1", "XMB4", "XMB3", "XMP1", "XMT", "~XMP2", "XMTC", "~XMPL2"]
+        + ["XCB1", "XMPL1", "XMB1", "XMB4", "XMB3", "XMP1", "XMT", "~XMP2", "XMTC", "~XMPL2", "XCB2"]
         + [f"XRL2.{k}" for k in "abcd"],
         [],
         ["XC3", "XC1", "XRG1", "XRG3", "XRG4", "XRG2", "XC2", "XC4"],

@@ -136,3 +136,60 @@ def test_sweep_reads_complex_columns(tmp_path):
     freqs, (first, second) = loops.read_ac(path, 2)
     assert freqs == [1e3, 1e4]
     assert first == [1 + 2j, 5 + 6j] and second == [3 + 4j, 7 + 8j]
+
+
+# ------------------------------------------------------------------------------
+# Held levels with the clamp open
+# ------------------------------------------------------------------------------
+HELD_LOG = """Circuit: loops -- levels with dump high
+held int_p 0.424573
+held int_n 0.41
+held xint.g_p 0.398498
+held xint.g_n 0.398
+held xint.sg1 0.363899
+held xint.sg2 0.36
+"""
+
+
+def test_held_levels_are_read_per_node():
+    levels = loops.parse_held(HELD_LOG)
+    assert levels["int_p"] == pytest.approx(0.424573)
+    assert levels["int_n"] == pytest.approx(0.41)
+    assert levels["xint.g_n"] == pytest.approx(0.398)
+    assert levels["xint.sg2"] == pytest.approx(0.36)
+
+
+@pytest.mark.parametrize("log", [
+    HELD_LOG.replace("held xint.sg2 0.36\n", ""),        # a node missing
+    HELD_LOG.replace("0.398498", "0.39x"),              # a garbled level
+    HELD_LOG.replace("held int_n 0.41", "held int_n"),   # a level missing
+    HELD_LOG + "held int_p 0.5\n",                      # a node twice
+    "",                                                  # no log
+])
+def test_bad_held_levels_fail(log):
+    with pytest.raises(loops.LoopError):
+        loops.parse_held(log)
+
+
+def test_clamp_open_deck_holds_the_nodes_and_drops_dump():
+    held = {"int_p": 0.42, "xint.g_p": 0.39}
+    deck = loops.loop_deck("h.spice", "n.net", "Xint x\n", "squarer_cm_open", "dewrx_squarer",
+                           "cm", "v", dump=0, held=held)
+    assert "Vdump dump_l 0 0\n" in deck
+    assert "Lheld0 int_p held0_l 1e9" in deck and "Vheld0 held0_v 0 0.42" in deck
+    assert "Lheld1 xint.g_p held1_l 1e9" in deck and "Vheld1 held1_v 0 0.39" in deck
+    assert ".param inj_v = 1" in deck and ".param inj_i = 0" in deck
+
+
+def test_clamped_deck_has_dump_high_and_no_holds():
+    deck = loops.loop_deck("h.spice", "n.net", "Xint x\n", "squarer_cm", "dewrx_squarer", "cm", "i")
+    assert "Vdump dump_l 0 {vdd}" in deck
+    assert "Lheld" not in deck
+    assert ".param inj_v = 0" in deck and ".param inj_i = 1" in deck
+
+
+def test_squarer_loop_is_measured_in_both_states():
+    states = {(subckt, net): set() for _, subckt, net, _ in loops.LOOPS}
+    for _, subckt, net, dump in loops.LOOPS:
+        states[(subckt, net)].add(dump)
+    assert states[("dewrx_squarer", "cm")] == {0, 1}
