@@ -407,11 +407,11 @@ The findings are below, with the runs that answer them.
        margin with the couplings floating, and its load changes fourteen
        times between dump and the window.
      - medium
-     - None: the measured margins are well above 45 degrees. The loops bench
-       measures it with dump high; one run outside the bench with dump low
-       and the other loops removed gave 63.5, 66.5 and 61.7 degrees (tt,
-       slow, fast) on the schematic.
-     - loop_stability row (dump high); the dump-low case is not in CI.
+     - Two 22 fF MIMs across the sense resistors. With dump low the loop
+       had kept 25 to 36 degrees, which the loops bench, measuring dump high
+       only, had missed (failure 61).
+     - ``loops`` case ``squarer_cm_open`` at every corner; row
+       ``loop_stability``.
    * - V6
      - XMTH is 1/0.5 um, about 4% of I_TH at 1 sigma, which is not in the
        offset split.

@@ -92,13 +92,14 @@ XRL1  cm     out_p  vss        rppd         w=1u    l=48u   b=0    ; 12.5 kohm, 
 XRL2  cm     out_n  vss        rppd         w=1u    l=48u   b=0
 
 * sense bypass
-* XMTC's gate on the midpoint behind 6 kohm is the loop's second pole, near
-* 0.7 GHz. With dump low the integrator's couplings see only the pair gates,
-* the outputs carry about 80 fF, and the crossover rises to 0.4 to 0.6 GHz,
-* onto that pole. XCB1 and XCB2 pass the outputs' common mode to the gate
-* above it. They load each output for the differential signal too, and
-* cost about 3% of a held 1, so they are no larger than the margin needs.
-XCB1  out_p  cm                cap_cmim     w=3.8u  l=3.8u         ; 22 fF, 50 degrees with the clamp open at fast
+* XMTC's gate on the midpoint behind 6.25 kohm is the loop's second pole,
+* near 0.7 GHz. With dump low the integrator's couplings reach only the pair
+* gates, which hardly load the outputs, and the crossover rises to 0.35 to
+* 0.6 GHz, onto that pole. XCB1 and XCB2 pass the outputs' common mode to the
+* gate above it. They load each output for the differential signal too and
+* cost 1 to 5% of S over the corners, so they are no larger than the margin
+* needs.
+XCB1  out_p  cm                cap_cmim     w=3.8u  l=3.8u         ; 22 fF, 50 degrees or more with the clamp open
 XCB2  out_n  cm                cap_cmim     w=3.8u  l=3.8u
 
 .ends dewrx_squarer

@@ -22,7 +22,7 @@ The whole receiver exists on transistors: the six blocks in `ip/`, the top level
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver's configuration ends SIGNOFF OPEN, with every locked row met and the project's own margin rows pending, and both core configurations end SIGNOFF PASS.
 
-`.ci/run` runs on clean clones beside the shared folder, with an empty HOME, on 8 cores. In its run on revision a38669d the receiver's configuration met its 22 binding rows and the project's row wake_settled_mismatch, printed its two stretch rows (the noise figure met, the sensitivity missed at slow), compared its locked limits and the committed gate-level netlist with the one just built, and caught both of its planted faults: the squarer's outputs crossed into the integrator (model_agreement at 175.5%) and cmp sampled on the edge that closes the window (5671 mismatches in the sequencer bench). Both core configurations caught theirs, one half of the Gm pair drawn onto the other half's drain (LVS) and the threshold switch steered into the wrong output (the threshold row). The table below gives the runs' times.
+`.ci/run` runs on clean clones beside the shared folder, with an empty HOME, on 8 cores. In its run on revision b08780e the receiver's configuration met its 22 binding rows and the project's row wake_settled_mismatch, printed its two stretch rows (the noise figure met, the sensitivity missed at slow), compared its locked limits and the committed gate-level netlist with the one just built, and caught both of its planted faults: the squarer's outputs crossed into the integrator (model_agreement at 176.7%) and cmp sampled on the edge that closes the window (5671 mismatches in the sequencer bench). Both core configurations caught theirs, one half of the Gm pair drawn onto the other half's drain (LVS) and the threshold switch steered into the wrong output (the threshold row). The table below gives the runs' times.
 
 | Revision | Change against the run before | Wall time | CPU time |
 |---|---|---|---|
@@ -33,14 +33,15 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver'
 | 5affd32 | pending list and documents only | 24 min 50 s | 149 min |
 | a38669d | wake from a settled power-down and its mismatch row, squarer replica and tail split, integrator bp, int_charge holding the pair gates | 36 min 22 s | 238 min |
 | 8c89208 | documents, pending list and layout pictures only | 33 min 42 s | 225 min |
+| b08780e | the squarer's common-mode loop measured with the clamp open too, and its sense bypassed by two 22 fF MIMs | 31 min 50 s | 202 min |
 
-The run on a38669d ended SIGNOFF OPEN for the receiver (22 of 22 locked rows met, the six margin rows open as listed) and SIGNOFF PASS for both core configurations, with every planted fault caught. The run on 8c89208, the last, gave the same verdicts and every figure quoted here unchanged. Both ran over the 30 minutes that CI aims at. Its CPU time rose from 149 to 238 minutes. The wake bench's fifth case and the ten settled samples at slow account for about 17 CPU minutes at about 80 s a run, and the rest of the rise was not traced. The pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes.
+The run on b08780e, the last, ended SIGNOFF OPEN for the receiver (22 of 22 locked rows met, the six margin rows open as listed) and SIGNOFF PASS for both core configurations, with every planted fault caught, as the runs on a38669d and 8c89208 did. It took 31 min 50 s, over the 30 minutes that CI aims at. The wake bench's fifth case and the ten settled samples at slow, added on a38669d, account for about 17 CPU minutes at about 80 s a run. The pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes.
 
 Beyond the specification the project holds its own rows for the margins that a die needs, in `signoff/dewrx.toml`: the least saturation margin of the chain (`headroom` bench, at least 50 mV in reset, with a held 1 and with a held 0), the leak time constant of the held outputs in the window (`int_charge`, at least 400 ns), the balance of the outputs' extracted wiring (within 2%), the estimated noise of a held 0 (model bench, at most 3 mV), the false-alarm probability of a 0 for the 3-sigma die (at most 1e-9) and the shift of a held 0 under ripple (ripple bench, at most 5 mV). None of them is met yet, and each stands in `signoff/pending` with its figure, together with the planted fault that will guard the headroom row, the sensitivity stretch row and the model bench's stand-in drives. The reference, the LNA's cascodes, the preamp and the comparator were changed for their saturation margin at ss and ff. A redesign of the integrator's stack and of the squarer missed its own rows and broke four locked rows, so it was withdrawn (doc/failures.md, 49 and 50). The project's row wake_settled_mismatch is met: ten fixed-seed samples at slow decode the burst 1 0 1 1 in the earliest window after a settled power-down. For it the squarer's replica runs at 160 uA, XMTC carries a third of the squarer's tail and the integrator's bp takes 40 uA (failures 55 to 60).
 
 ## 2 Results
 
-The table below gives every row of the specification at each corner from the CI run of revision a38669d. The figures, their sources and the block benches behind them are in the datasheet, `doc/datasheet.md`, sections 5 to 9.
+The table below gives every row of the specification at each corner from the CI run of revision b08780e. The figures, their sources and the block benches behind them are in the datasheet, `doc/datasheet.md`, sections 5 to 9.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -59,18 +60,18 @@ The table below gives every row of the specification at each corner from the CI 
 | bias_startup (lowest reference after start) | startup | 90 % | 100 % | 100 % | 100 % |
 | bias_stability (settling after a 1 ns kick) | kick | 50 ns | 10.5 ns | 14.0 ns | 7.8 ns |
 | loop_stability (least phase margin of the local loops) | loops | 45 deg | 47.8 deg | 49.0 deg | 48.0 deg |
-| model_agreement (held 1 at 20 mV, model against transistors) | model | 15 % | 5.5 % | | |
+| model_agreement (held 1 at 20 mV, model against transistors) | model | 15 % | 8.8 % | | |
 | sensitivity (bit error rate of 1e-3, 3-sigma die; stretch) | model | 10 mV | 9.6 mV | 12.1 mV | 9.3 mV |
 | sequencer_bench, sequencer_bench_checked | seq_bench | 0, 1000 | 0 of 74746 | | |
 | sequencer_reset | seq_reset | 0 | 0 | | |
 | sequencer_routed | seq_flow | 0 | 0 | | |
 | sequencer_slack_slow, sequencer_slack_fast | seq_flow | 0 ns | 0.312 ns, 0.126 ns | | |
 
-The wake figures are the worst of five cases: bursts opening on a 1 and on a 0 at the earliest and the latest release phase after a cold power-on, and the burst 1 0 1 1 in the earliest window after a settled power-down (datasheet section 3). The specification holds power-down current at the fast corner and active power and the model's agreement at the typical corner. The sequencer's rows have no process corner: its bench and reset test are RTL simulations, and the flow times the kit's slow and fast Liberty corners itself.
+The wake figures are the worst of five cases: bursts opening on a 1 and on a 0 at the earliest and the latest release phase after a cold power-on, and the burst 1 0 1 1 in the earliest window after a settled power-down (datasheet section 3). The loops row is the least margin over every local loop, the squarer's common-mode loop taken with the clamp closed and open; the preamp's common-mode loop is the least at every corner, and the squarer's with the clamp open has 53.4, 55.5 and 52.8 degrees (datasheet section 5.2). The specification holds power-down current at the fast corner and active power and the model's agreement at the typical corner. The sequencer's rows have no process corner: its bench and reset test are RTL simulations, and the flow times the kit's slow and fast Liberty corners itself.
 
 ## 3 Core layout
 
-`layout/core.py` draws `dewrx_squarer` (96.4 x 75.1 um) and `dewrx_integrator` (210.3 x 106.0 um), 29525 um2 in all against 30000 um2. The Gm pair is ABBA with tied-off dummies, and each integrating capacitor is two units placed ABBA about the degeneration resistor. `make extract` extracts both through signoff and merges Magic's fingers with `layout/reduce.py` (367 transistors into 64). DRC, LVS and the core rows come from the two core configurations in CI (section 1). Datasheet section 9 has the pictures.
+`layout/core.py` draws `dewrx_squarer` (99.4 x 75.1 um) and `dewrx_integrator` (210.3 x 106.0 um), 29750 um2 in all against 30000 um2. The Gm pair is ABBA with tied-off dummies, and each integrating capacitor is two units placed ABBA about the degeneration resistor. `make extract` extracts both through signoff and merges Magic's fingers with `layout/reduce.py` (367 transistors into 64). DRC, LVS and the core rows come from the two core configurations in CI (section 1). Datasheet section 9 has the pictures.
 
 ## 4 Records outside CI
 
@@ -84,16 +85,16 @@ The wake figures are the worst of five cases: bursts opening on a 1 and on a 0 a
 | decode, 10 samples, `make mismatch` | fast | 12 | 270.0 mV | 34.5 mV | 307.1 to 352.6 mV | 34.5 to 40.6 mV (1.76 mV) |
 | noinput, 20 samples, `make mismatch` | slow | 12 | | 36.4 mV | | (2.07 mV) |
 | noinput, 20 samples, `make mismatch` | fast | 12 | | 32.6 mV | | (1.96 mV) |
-| decode, 10 samples, CI | tt | 12 | 203.4 mV | 46.3 mV | 252.2 to 311.7 mV | 46.4 to 50.6 mV (1.28 mV) |
-| noinput, 20 samples, CI | tt | 12 | | 45.4 mV | | (1.40 mV) |
+| decode, 10 samples, CI | tt | 12 | 179.7 mV | 44.3 mV | 227.4 to 313.0 mV | 44.3 to 48.6 mV (1.48 mV) |
+| noinput, 20 samples, CI | tt | 12 | | 43.9 mV | | (1.66 mV) |
 
-Every sample of every run decoded all 12 symbols. S spreads over the samples mostly through the squarer's gain, while the held 0, which carries the offsets, spreads by 1.2 to 2.2 mV. The first 1 after release held at least 93.9% of the settled 1 (one sample at slow), below the 95% that this figure aims at, and at least 99.6% at fast. The earlier run on revision e181d74 gave the same picture (weakest 1 at slow 90.3 mV, V_TH sigma at most 2.63 mV).
+Every sample of every run decoded all 12 symbols. S spreads over the samples mostly through the squarer's gain, while the held 0, which carries the offsets, spreads by 1.5 to 2.2 mV. The first 1 after release held at least 93.9% of the settled 1 (one sample at slow), below the 95% that this figure aims at, and at least 99.6% at fast. The earlier run on revision e181d74 gave the same picture (weakest 1 at slow 90.3 mV, V_TH sigma at most 2.63 mV).
 
-Every decode and noinput run, in CI and in `make mismatch`, starts from a cold power-on: both supplies ramp up with pd high and pd falls a few nanoseconds later. The wake from a settled power-down, where the bias nodes start at their power-down levels, is covered in CI by the wake bench at every corner and by the row wake_settled_mismatch with ten fixed-seed samples at slow. In the run on revision a38669d every one of those samples decoded the burst 1 0 1 1 in the earliest window, and its first 1 held 88.7 to 99.5% of the burst's last 1.
+Every decode and noinput run, in CI and in `make mismatch`, starts from a cold power-on: both supplies ramp up with pd high and pd falls a few nanoseconds later. The wake from a settled power-down, where the bias nodes start at their power-down levels, is covered in CI by the wake bench at every corner and by the row wake_settled_mismatch with ten fixed-seed samples at slow. In the run on revision b08780e every one of those samples decoded the burst 1 0 1 1 in the earliest window, and its first 1 held 74.2 to 102.7% of the burst's last 1. That revision's extraction holds two more devices, so the same seeds draw other dies than before.
 
 ### 4.2 Crossings
 
-`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops, headroom and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. Neither `make crossings` nor `make mismatch` was run on the current revision, whose reference, LNA, preamp and comparator have changed since, because the session's time went to the withdrawn redesign. The table below gives the main figures of the run on 1296f09.
+`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops, headroom and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. Neither `make crossings` nor `make mismatch` was run on the current revision, whose reference, LNA, preamp and comparator have changed since, because the session's time went to the withdrawn redesign. On revision b08780e only the loops bench ran at two crossings: at ff, 1.32 V, 0 C the squarer's common-mode loop had 50.3 degrees with the clamp open and 80.7 with it closed, and at ff with wcs passives 54.6 and 82.8, and the least loop was the preamp's at 47.1 and 48.0 degrees. The table below gives the main figures of the run on 1296f09.
 
 | Crossing | Decode | S / V_TH | Weakest 1 / 0 | Least loop margin | sq_equiv | Power |
 |---|---|---|---|---|---|---|

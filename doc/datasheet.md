@@ -79,20 +79,20 @@ Every row of the specification is listed below with its worst figure at each cor
 | noise_figure at 4 GHz, estimated from .noise (stretch) | 5 dB | 3.92 dB | 4.22 dB | 3.92 dB | schematic |
 | wake_burst: four-symbol burst after release, fewest of five cases | 4 | 4 | 4 | 4 | extracted |
 | wake_time: release to the first correct symbol, longest | 200 ns | 176.6 ns | 176.7 ns | 176.6 ns | extracted |
-| powerdown_current: clk running, sequencer at gate level in reset | 1 uA | | | 0.953 uA | extracted |
+| powerdown_current: clk running, sequencer at gate level in reset | 1 uA | | | 0.954 uA | extracted |
 | active_power while decoding | 15 mW | 10.34 mW | | | extracted |
 | bias_startup: lowest reference current after a supply ramp or release | 90 % | 100.0 % | 100.0 % | 100.0 % | schematic |
 | bias_stability: settling within 1% after a 1 ns kick | 50 ns | 10.5 ns | 14.0 ns | 7.8 ns | schematic |
 | loop_stability: least phase margin of the local loops | 45 deg | 47.8 deg | 49.0 deg | 48.0 deg | extracted |
-| model_agreement: model against transistors, held 1 at 20 mV | 15 % | 5.53 % | | | model |
-| sensitivity at a bit error rate of 1e-3, 3-sigma die (stretch) | 10 mV | 9.59 mV | 12.09 mV (missed) | 9.28 mV | model |
+| model_agreement: model against transistors, held 1 at 20 mV | 15 % | 8.75 % | | | model |
+| sensitivity at a bit error rate of 1e-3, 3-sigma die (stretch) | 10 mV | 9.58 mV | 12.12 mV (missed) | 9.26 mV | model |
 | sequencer_bench: mismatches against the reference model | 0 | 0 | | | RTL |
 | sequencer_bench_checked: checks made | 1000 | 74746 | | | RTL |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | | | RTL |
 | sequencer_routed: violations after the stock flow | 0 | 0 | | | layout |
 | sequencer_slack_slow, sequencer_slack_fast: worst slack at 200 MHz, 5% derate | 0 ns | 0.312 ns (slow Liberty), 0.126 ns (fast Liberty) | | | layout |
 
-The figures come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision a38669d, which ended SIGNOFF OPEN with every locked row met and the project's margin rows pending, with the planted model fault (the squarer's outputs crossed into the integrator) caught by the model_agreement row at 175.5% and the planted logic fault (cmp sampled on the edge that closes the window) caught by the sequencer bench with 5671 mismatches. The wake rows take the worst of five cases: bursts opening on a 1 and on a 0 at the earliest and the latest release phase after a cold power-on, and the burst 1 0 1 1 in the earliest window after a settled power-down (section 3). The sequencer's rows have no process corner and are printed at tt. The two core configurations of the same run ended SIGNOFF PASS: the squarer's equivalent peak for 100 mV RF peak was 284.7, 234.0 and 283.4 mV (at least 175 mV), the integrator's V_TH 47.9, 44.9 and 40.0 mV (27 to 65 mV), and their planted faults were caught by LVS and by the threshold row.
+The figures come from CI's `signoff run signoff/dewrx.toml` on a clean clone of revision b08780e, which ended SIGNOFF OPEN with every locked row met and the project's margin rows pending, with the planted model fault (the squarer's outputs crossed into the integrator) caught by the model_agreement row at 176.7% and the planted logic fault (cmp sampled on the edge that closes the window) caught by the sequencer bench with 5671 mismatches. The wake rows take the worst of five cases: bursts opening on a 1 and on a 0 at the earliest and the latest release phase after a cold power-on, and the burst 1 0 1 1 in the earliest window after a settled power-down (section 3). The sequencer's rows have no process corner and are printed at tt. The two core configurations of the same run ended SIGNOFF PASS: the squarer's equivalent peak for 100 mV RF peak was 284.2, 233.3 and 283.1 mV (at least 175 mV), the integrator's V_TH 48.0, 44.9 and 40.0 mV (27 to 65 mV), and their planted faults were caught by LVS and by the threshold row.
 
 The specification holds power-down current at the fast corner and active power at the typical corner only. Noise figures are estimates from .noise, because ngspice's devices are silent in transient.
 
@@ -102,30 +102,33 @@ The decode bench prints S (the settled held 1 plus V_TH) and V_TH (minus the set
 
 | Figure | Bench | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| S, 20 mV pulse | decode | 120 mV or more | 275.8 mV | 160.4 mV | 294.5 mV |
-| V_TH | decode | 27 to 65 mV | 47.6 mV | 44.0 mV | 39.7 mV |
-| First 1 after a cold power-on against the settled 1 | decode | 95 % or more | 100.0 % | 100.0 % | 100.0 % |
-| First 1 against the burst's last 1, least of five cases | wake | 95 % or more | 99.9 % | 98.0 % | 100.0 % |
-| The same after a settled power-down, 10 samples | wake_settled | 95 % or more | | 88.7 to 99.5 % | |
-| Weakest 1 and weakest 0 | decode | | 228.2 / 47.6 mV | 116.4 / 43.9 mV | 254.8 / 39.6 mV |
+| S, 20 mV pulse | decode | 120 mV or more | 267.8 mV | 153.0 mV | 291.0 mV |
+| V_TH | decode | 27 to 65 mV | 47.7 mV | 44.1 mV | 39.7 mV |
+| First 1 after a cold power-on against the settled 1 | decode | 95 % or more | 100.0 % | 100.1 % | 100.0 % |
+| First 1 against the burst's last 1, least of five cases | wake | 95 % or more | 99.9 % | 98.1 % | 100.0 % |
+| The same after a settled power-down, 10 samples | wake_settled | 95 % or more | | 74.2 to 102.7 % | |
+| Weakest 1 and weakest 0 | decode | | 220.1 / 47.6 mV | 108.9 / 43.9 mV | 251.3 / 39.7 mV |
 | Weakest 0 | noinput | | 47.6 mV | 43.8 mV | 39.7 mV |
-| Weakest 1 and weakest 0 over both ripple phases | ripple | | 202.8 / 45.4 mV | 87.6 / 32.1 mV | 174.1 / 26.4 mV |
+| Weakest 1 and weakest 0 over both ripple phases | ripple | | 196.0 / 45.5 mV | 82.6 / 32.0 mV | 171.8 / 26.5 mV |
 
-The offset's sigma is taken as the spread of the held 0, which carries every offset of the decision path and no signal. Over the tt samples of the same CI run it is 1.3 mV (decode) and 1.4 mV (noinput), and over the samples of section 6 at slow and fast at most 2.2 mV. With 3 sigma of 6.5 mV, S - V_TH - 3 sigma is at least 110 mV and V_TH - 3 sigma at least 33 mV at every corner, against 40 and 15 mV. Under ripple the weakest 0 less 3 sigma is 19.9 mV at fast.
+The offset's sigma is taken as the spread of the held 0, which carries every offset of the decision path and no signal. Over the tt samples of the same CI run it is 1.5 mV (decode) and 1.7 mV (noinput), and over the samples of section 6 at slow and fast at most 2.2 mV. With 3 sigma of 6.5 mV, S - V_TH - 3 sigma is at least 102 mV and V_TH - 3 sigma at least 33 mV at every corner, against 40 and 15 mV. Under ripple the weakest 0 less 3 sigma is 20.0 mV at fast.
 
-After a settled power-down the first 1 of the earliest valid window held 99.9, 98.0 and 100.0% of the burst's last 1 on the nominal die. Over the ten samples at slow it held 88.7% at the least, below the 95% that this figure aims at, and every sample decoded the burst.
+After a settled power-down the first 1 of the earliest valid window held 100.0, 98.1 and 100.0% of the burst's last 1 on the nominal die. Over the ten samples at slow it held 74.2% at the least, below the 95% that this figure aims at, and every sample decoded the burst.
 
 ### 5.2 Local loops
 
-The loops bench builds the receiver's analog chain from the top level's own lines, with win low and dump high, opens each loop at the gates that it drives, and injects a voltage and then a current there. The table below gives each loop's phase margin from the CI run of revision a38669d. The preamp's common-mode loop has the least margin, 2.8 to 4.0 degrees above the 45 degree limit.
+The loops bench builds the receiver's analog chain from the top level's own lines, with win low, opens each loop at the gates that it drives, and injects a voltage and then a current there. Every loop is measured with dump high, where the auto-zero loop is closed. The squarer's common-mode loop is also measured with dump low, where the clamp is open and the integrator's couplings reach only the pair gates, so its outputs carry far less capacitance. Its pair gates, sink gates and outputs float in that state and are held at their clamped levels through 1e9 H. The table below gives each loop's phase margin and unity-gain frequency from the CI run of revision b08780e. The preamp's common-mode loop has the least margin, 2.8 to 4.0 degrees above the 45 degree limit. The squarer's loop with the clamp open comes next, with 52.8 degrees at fast.
 
 | Loop | Opened at | tt | slow | fast |
 |---|---|---|---|---|
-| Squarer output common mode | XMTC gate (cm) | 61.8 deg | 73.4 deg | 54.7 deg |
-| Preamp common mode | sink gates (cm) | 47.8 deg | 49.0 deg | 48.0 deg |
-| Integrator auto-zero, dump high | XMS1 gate (sg1) | 75.7 deg | 68.2 deg | 77.3 deg |
-| Threshold Vgs over rppd | XMG2 gate (tx) | 91.7 deg | 92.4 deg | 91.8 deg |
-| LNA bias replica | XM5 gate (ib) | 145.4 deg | 151.3 deg | 140.5 deg |
+| Squarer output common mode, clamp closed (dump high) | XMTC gate (cm) | 85.3 deg, 395 MHz | 92.3 deg, 285 MHz | 80.6 deg, 505 MHz |
+| Squarer output common mode, clamp open (dump low) | XMTC gate (cm) | 53.4 deg, 463 MHz | 55.5 deg, 350 MHz | 52.8 deg, 577 MHz |
+| Preamp common mode | sink gates (cm) | 47.8 deg, 207 MHz | 49.0 deg, 178 MHz | 48.0 deg, 225 MHz |
+| Integrator auto-zero, dump high | XMS1 gate (sg1) | 75.7 deg, 133 MHz | 68.2 deg, 85 MHz | 77.3 deg, 156 MHz |
+| Threshold Vgs over rppd | XMG2 gate (tx) | 91.7 deg, 41 MHz | 92.4 deg, 33 MHz | 91.8 deg, 49 MHz |
+| LNA bias replica | XM5 gate (ib) | 145.4 deg, 342 MHz | 151.3 deg, 120 MHz | 140.5 deg, 503 MHz |
+
+XCB1 and XCB2, 22 fF across the squarer's sense resistors, carry the outputs' common mode to XMTC's gate above the pole that the gate makes behind the 6.25 kohm midpoint. The loops bench on revision b08780e gave the squarer's loop 50.3 degrees with the clamp open and 80.7 with it closed at ff, 1.32 V, 0 C, and 54.6 and 82.8 at ff with wcs passives, where the preamp's loop, at 47.1 and 48.0 degrees, was again the least.
 
 ### 5.3 Block benches
 
@@ -160,13 +163,13 @@ The locked mismatch rows run at tt in CI with fixed seeds (decode with 10 sample
 | decode, 10 samples, `make mismatch` | fast | 12 | 270.0 mV | 34.5 mV | 1.76 mV |
 | noinput, 20 samples, `make mismatch` | slow | 12 | | 36.4 mV | 2.07 mV |
 | noinput, 20 samples, `make mismatch` | fast | 12 | | 32.6 mV | 1.96 mV |
-| decode, 10 samples, CI | tt | 12 | 203.4 mV | 46.3 mV | 1.28 mV |
-| noinput, 20 samples, CI | tt | 12 | | 45.4 mV | 1.40 mV |
+| decode, 10 samples, CI | tt | 12 | 179.7 mV | 44.3 mV | 1.48 mV |
+| noinput, 20 samples, CI | tt | 12 | | 43.9 mV | 1.66 mV |
 | wake after a settled power-down, 10 samples, CI | slow | 4 of 4 | | | |
 
-Every decode and noinput run starts from a cold power-on. In one sample of `make mismatch` at slow the first 1 after release held 93.9% of the settled 1, below the 95% that the decode bench's first-1 figure aims at, and every sample still held its weakest 1 at 96.9 mV or more. After a settled power-down the first 1 of the earliest valid window held 88.7 to 99.5% of the burst's last 1 over the ten samples at slow.
+Every decode and noinput run starts from a cold power-on. In one sample of `make mismatch` at slow the first 1 after release held 93.9% of the settled 1, below the 95% that the decode bench's first-1 figure aims at, and every sample still held its weakest 1 at 96.9 mV or more. After a settled power-down the first 1 of the earliest valid window held 74.2 to 102.7% of the burst's last 1 over the ten samples at slow. The squarer's extraction holds two more devices since revision b08780e, so the same fixed seeds now draw other dies than in earlier runs.
 
-The crossings that the corners leave out (ss at 1.32 V and 0 C, ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, and each extreme with the passives at the other extreme) ran once through `make crossings`, on revision 1296f09. Every bench ran and every row was met at every crossing except the threshold loop at ss with bcs passives, which had no gain. The threshold's reference device was changed for it (failures 31 and 32), and the loops bench at that crossing then gave 61.8 degrees at the least loop. The crossings were not repeated on later revisions. The table below gives the main figures of that run.
+The crossings that the corners leave out (ss at 1.32 V and 0 C, ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C, and each extreme with the passives at the other extreme) ran once through `make crossings`, on revision 1296f09. Every bench ran and every row was met at every crossing except the threshold loop at ss with bcs passives, which had no gain. The threshold's reference device was changed for it (failures 31 and 32), and the loops bench at that crossing then gave 61.8 degrees at the least loop. The crossings were not repeated on later revisions, except the loops bench at ff, 1.32 V, 0 C and at ff with wcs passives on revision b08780e (section 5.2), whose least loop was the preamp's at 47.1 and 48.0 degrees. The table below gives the main figures of the run on 1296f09.
 
 | Crossing | Decode | S / V_TH | Weakest 1 / 0 | Least loop margin | Squarer equivalent peak | Power |
 |---|---|---|---|---|---|---|
@@ -275,11 +278,11 @@ The squarer and integrator are drawn by `layout/core.py` from the kit's device c
 
 | Cell | Size | Area | DRC | LVS |
 |---|---|---|---|---|
-| dewrx_squarer | 96.4 x 75.1 um | 7241 um2 | 0 errors | match |
+| dewrx_squarer | 99.4 x 75.1 um | 7466 um2 | 0 errors | match |
 | dewrx_integrator | 210.3 x 106.0 um | 22284 um2 | 0 errors | match |
-| Core | | 29525 um2, against 30000 um2 | | |
+| Core | | 29750 um2, against 30000 um2 | | |
 
-The integrator's Gm pair is drawn ABBA with a tied-off dummy at each end. Each integrating capacitor is two 4 x 8 um units, placed ABBA about the degeneration resistor, so the two sides share one centroid. The held nets (outputs, sink gates, pair gates and drains) run between vss shields, and their risers keep 1.5 um from every other net. The squarer's quad, pair, sinks and cascodes are mirror-symmetric. The auto-zero and coupling capacitors are single plates, because each auto-zero capacitor holds its own sink's sample and a 1% difference between the couplings moves the passed share by 0.05%.
+The integrator's Gm pair is drawn ABBA with a tied-off dummy at each end. Each integrating capacitor is two 4 x 8 um units, placed ABBA about the degeneration resistor, so the two sides share one centroid. The held nets (outputs, sink gates, pair gates and drains) run between vss shields, and their risers keep 1.5 um from every other net. The squarer's quad, pair, sinks and cascodes are mirror-symmetric, and its sense bypass MIMs XCB1 and XCB2 sit at either end of the load row. The auto-zero and coupling capacitors are single plates, because each auto-zero capacitor holds its own sink's sample and a 1% difference between the couplings moves the passed share by 0.05%.
 
 ![Squarer layout](layout_squarer.png)
 
@@ -291,11 +294,10 @@ The items below are not covered by this datasheet's figures, or only in part.
 
 - Noise is an estimate. ngspice's devices are silent in transient, so no transistor bench shows a noise-induced error, and the error rate comes from the model alone. The noise estimate uses .noise at one operating point per state and kT/C for the sampled nodes, not a periodic noise analysis.
 - The model's offset leaves out the comparator's own offset, budgeted at 2 mV at 3 sigma referred back, and takes its sigma from twelve draws.
-- The sensitivity stretch row is missed at slow (11.4 mV against 10 mV).
+- The sensitivity stretch row is missed at slow (12.1 mV against 10 mV).
 - No long spectrum or full linearity sweep was recorded. The integrator's linearity enters the model through its five-pulse sweep up to 350 mV of equivalent peak, and the LNA's through its small-signal gain alone.
-- The crossings of section 6 ran on an earlier revision and were not repeated after the changes of this one.
+- The crossings of section 6 ran on an earlier revision and were not repeated after the changes of this one, except the loops bench at two of them (section 5.2).
 - The model bench's decision run drives the preamp through 50 ohm and 0.1 pF a side in place of the integrator's held output. Its gain and trip points are static figures that the source hardly sets, and cmp_delay, fed by the integrator, gives trip points within 4% of the model's at tt and within 10% at slow (+/-1.93 against +/-1.86 mV, +/-2.17 against +/-2.00 mV).
-- The squarer's common-mode loop is measured in CI with dump high. The case with the couplings floating was run once outside CI, on an earlier revision.
 - The LNA's coils are lumped models with Q of 10, since the kit has no inductor model, and the LNA is not drawn. Only the squarer and integrator are drawn.
-- A programmable window is not offered. The small-signal leak time constant of the held outputs in the window is 78, 61 and 25 ns at tt, slow and fast (CI on revision 3485031), which a longer window would need raised to 400 ns.
+- A programmable window is not offered. The small-signal leak time constant of the held outputs in the window is 24.6, 27.0 and 13.9 ns at tt, slow and fast (CI on revision b08780e), which a longer window would need raised to 400 ns.
 - The margins of a die are measured but not met: the headroom bench finds devices of the integrator's stack, the squarer's quad and the preamp's and comparator's decision stages below 50 mV of saturation margin at slow and fast, and the estimated noise of a held 0, its shift under ripple and the false-alarm figure exceed their budgets. The figures stand in `signoff/pending`.

@@ -241,3 +241,7 @@ int_charge's small-signal run holds the window open with dump low, so the coupli
 ## 60 Settled operating point lost in one mismatch sample
 
 With failure 58's sizes, the operating point in power-down of one sample of ten at slow did not converge with 500 iterations, and the run stopped. A 1e15 ohm shunt on every node (1 fA per volt, far below the devices' leakage) let it converge, and the wake deck sets it with itl1=500.
+
+## 61 Squarer common-mode loop short of margin with the clamp open
+
+The loops bench opened every loop with dump high, where the integrator's couplings load the squarer's outputs with 1.8 pF through the clamp switches. With dump low, 15 of every 40 ns, the couplings reach only the pair gates, which follow their degenerated sources and load the outputs hardly at all, and the loop's crossover rose onto the pole that XMTC's gate makes behind the 6.25 kohm sense midpoint. The bench now measures the loop in both states and holds the integrator's floating nodes at their clamped levels. On revision c23f46c's extraction the clamp-open margin was 28.8, 35.6 and 25.5 degrees at tt, slow and fast (`signoff sim signoff/dewrx.toml loops` with the new bench). Leaving the integrator's sink gates floating gave 46.9 degrees at tt: the solver put them at 0.15 V, the sinks off, so the pair's sources and drains sat near 1.17 V, the pair in triode, and its gates loaded the outputs. Variants of that extraction in decks outside signoff: 300 ohm under XMTC's source gave 47.2, 50.1 and 49.7 degrees but lowered the outputs by 49 to 137 mV into the cascodes' room and cost 4.2% of int_charge's S at tt; XMTC at 8 um gave 41.4 degrees at fast; 15 fF across each sense resistor gave 47.1 degrees at tt and 44.7 at ff, 1.32 V, 0 C. XCB1 and XCB2, 22 fF across the sense resistors, pass the outputs' common mode to XMTC's gate above that pole. In the CI run of revision b08780e the extracted loop had 53.4, 55.5 and 52.8 degrees with the clamp open and 85.3, 92.3 and 80.6 with it closed, and the loops bench on the same tree gave 50.3 degrees at ff, 1.32 V, 0 C and 54.6 at ff with wcs passives. The MIMs load each output for the differential signal too: decode's S fell from 275.8, 160.4 and 294.5 mV (CI run of a38669d) to 267.8, 153.0 and 291.0 mV, and model_agreement rose from 5.5% to 8.8%, since the model takes the squarer's squared-pulse area and not the share of it that the output pole moves past the window. The extraction holds two more devices, so each fixed seed now draws its mismatch onto other devices: the ten settled-wake samples at slow held the first 1 at 74.2 to 102.7%, against 88.7 to 99.5% before, and the least of them, sample 10, held 75.3% with both MIMs shrunk to 0.2 um in its own netlist (`benches/wake.py settled_one` outside signoff).
