@@ -284,9 +284,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         chain = receiver_chain(root / "ip" / "dewrx_rx.spice")
-        netlist = folder / "chain.net"
-        netlist.write_text(netlist_text)
-        held = held_levels(folder, header, netlist.name, chain)
+        held = held_levels(folder, header, os.environ["SIGNOFF_NETLIST"], chain)
         margins = []
         for name, subckt, net, dump in LOOPS:
             crossing, margin = run_loop(folder, header, netlist_text, chain, name, subckt, net,

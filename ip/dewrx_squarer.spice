@@ -93,9 +93,9 @@ XRL2  cm     out_n  vss        rppd         w=1u    l=48u   b=0
 
 * sense bypass
 * XMTC's gate on the midpoint behind 6.25 kohm is the loop's second pole,
-* near 0.7 GHz. With dump low the integrator's couplings reach only the pair
-* gates, which hardly load the outputs, and the crossover rises to 0.35 to
-* 0.6 GHz, onto that pole. XCB1 and XCB2 pass the outputs' common mode to the
+* near 0.6 GHz at tt. With dump low the integrator's couplings reach only the
+* pair gates, which hardly load the outputs, and without XCB1 and XCB2 the
+* crossover rises to 0.4 to 0.65 GHz, onto that pole. XCB1 and XCB2 pass the outputs' common mode to the
 * gate above it. They load each output for the differential signal too and
 * cost 1 to 5% of S over the corners, so they are no larger than the margin
 * needs.

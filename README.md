@@ -35,8 +35,9 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. The receiver'
 | 8c89208 | documents, pending list and layout pictures only | 33 min 42 s | 225 min |
 | b08780e | the squarer's common-mode loop measured with the clamp open too, and its sense bypassed by two 22 fF MIMs | 31 min 50 s | 202 min |
 | 5a634a2 | documents and pending list only | 31 min 8 s | 204 min |
+| 7839c3f | README only | 27 min 4 s | 181 min |
 
-The run on b08780e ended SIGNOFF OPEN for the receiver (22 of 22 locked rows met, the six margin rows open as listed) and SIGNOFF PASS for both core configurations, with every planted fault caught, as the runs on a38669d and 8c89208 did, and the run on 5a634a2 gave the same verdicts and the same figures. Each took over 31 minutes, over the 30 minutes that CI aims at. The wake bench's fifth case and the ten settled samples at slow, added on a38669d, account for about 17 CPU minutes at about 80 s a run. The pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes.
+The run on b08780e ended SIGNOFF OPEN for the receiver (22 of 22 locked rows met, the six margin rows open as listed) and SIGNOFF PASS for both core configurations, with every planted fault caught, as the runs on a38669d and 8c89208 did, and the runs on 5a634a2 and 7839c3f gave the same verdicts and the same figures. The runs on b08780e and 5a634a2 took over 31 minutes, over the 30 minutes that CI aims at. The wake bench's fifth case and the ten settled samples at slow, added on a38669d, account for about 17 CPU minutes at about 80 s a run. The pdown bench, which carries the sequencer's cells on transistors, takes 14 CPU minutes.
 
 Beyond the specification the project holds its own rows for the margins that a die needs, in `signoff/dewrx.toml`: the least saturation margin of the chain (`headroom` bench, at least 50 mV in reset, with a held 1 and with a held 0), the leak time constant of the held outputs in the window (`int_charge`, at least 400 ns), the balance of the outputs' extracted wiring (within 2%), the estimated noise of a held 0 (model bench, at most 3 mV), the false-alarm probability of a 0 for the 3-sigma die (at most 1e-9) and the shift of a held 0 under ripple (ripple bench, at most 5 mV). None of them is met yet, and each stands in `signoff/pending` with its figure, together with the planted fault that will guard the headroom row, the sensitivity stretch row and the model bench's stand-in drives. The reference, the LNA's cascodes, the preamp and the comparator were changed for their saturation margin at ss and ff. A redesign of the integrator's stack and of the squarer missed its own rows and broke four locked rows, so it was withdrawn (doc/failures.md, 49 and 50). The project's row wake_settled_mismatch is met: ten fixed-seed samples at slow decode the burst 1 0 1 1 in the earliest window after a settled power-down. For it the squarer's replica runs at 160 uA, XMTC carries a third of the squarer's tail and the integrator's bp takes 40 uA (failures 55 to 60).
 
@@ -95,7 +96,7 @@ Every decode and noinput run, in CI and in `make mismatch`, starts from a cold p
 
 ### 4.2 Crossings
 
-`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops, headroom and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. Neither `make crossings` nor `make mismatch` was run on the current revision, whose reference, LNA, preamp and comparator have changed since, because the session's time went to the withdrawn redesign. On revision b08780e only the loops bench ran at two crossings: at ff, 1.32 V, 0 C the squarer's common-mode loop had 50.3 degrees with the clamp open and 80.7 with it closed, and at ff with wcs passives 54.6 and 82.8, and the least loop was the preamp's at 47.1 and 48.0 degrees. The table below gives the main figures of the run on 1296f09.
+`make crossings` runs lna, kick, sq_gain, int_charge, pre_gain, cmp_delay, loops, headroom and decode at the four crossings of process, supply and temperature that the corners leave out, and at slow and fast with the resistors and capacitors taken to the opposite extreme. It ran once, on revision 1296f09. Every bench ran and every row was met except one: the threshold loop's gain was 0.80 at slow with bcs passives, so it was no loop (failure 31). Revision 0b64c3c changed the threshold's reference device for it, and the loops bench at that crossing then gave 61.8 degrees at the least loop and 92.8 degrees for the threshold loop. The rest of the crossings were not run again on that revision. Neither `make crossings` nor `make mismatch` was run on the current revision, whose reference, LNA, squarer, integrator bias, preamp and comparator have changed since. On revision b08780e only the loops bench ran at two crossings: at ff, 1.32 V, 0 C the squarer's common-mode loop had 50.3 degrees with the clamp open and 80.7 with it closed, and at ff with wcs passives 54.6 and 82.8, and the least loop was the preamp's at 47.1 and 48.0 degrees. The table below gives the main figures of the run on 1296f09.
 
 | Crossing | Decode | S / V_TH | Weakest 1 / 0 | Least loop margin | sq_equiv | Power |
 |---|---|---|---|---|---|---|
